@@ -1,0 +1,70 @@
+# gatecal-bandgap build and test
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+
+BENCH  ?= startup
+CORNER ?= tt
+
+.PHONY: all netlists logic benches ratio test pytest signoff sim demo clean
+
+all: netlists logic benches
+
+netlists: $(NETLISTS)
+
+# xschem wants its own folder in HOME, and memory undo when several run together
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) --netlist_filename $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# the SAR for d_cosim in ngspice
+logic: build/sim/cal_sar.vvp
+
+build/sim/cal_sar.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s cal_sar_cosim -o $@ $(RTL)
+
+# the caloffset bench's copy of the analog top level, with an offset source at the amplifier's + input
+benches: build/benches/bandgap_analog_vos.spice
+
+build/benches/bandgap_analog_vos.spice: spice/bandgap_analog.spice
+	@mkdir -p $(@D)
+	sed -e 's/^xamp vdd vss inp_amp /xamp vdd vss inp_vos /' \
+	    -e 's/^\.ends bandgap_analog/vos inp_vos inp_amp {vos}\n&/' $< > $@
+	@grep -q '^xamp vdd vss inp_vos ' $@ && grep -q '^vos inp_vos inp_amp' $@ || { echo "$@: offset not placed"; rm -f $@; exit 1; }
+
+# A from the simulated pnp VBE slope at 42.5 C, and R2/R1 from the calculator
+ratio: build/char/ratio.txt
+
+build/char/ratio.txt: benches/char/pnp_vbe.sp src/bgratio/ratio.py
+	@mkdir -p $(@D)
+	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' $< > build/char/pnp_vbe.run.sp
+	cd build/char && ngspice -b pnp_vbe.run.sp > pnp_vbe.log 2>&1 || { tail -20 pnp_vbe.log; exit 1; }
+	PYTHONPATH=src $(PYTHON) -m bgratio slope build/char/pnp_vbe.txt --at 42.5 --n 8 > $@
+	cat $@
+
+test: all ratio pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/bandgap.toml
+
+sim: all
+	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
+
+# power-up at typical, plotted
+demo: all
+	signoff sim signoff/bandgap.toml startup --corner tt --out build/demo
+	$(PYTHON) scripts/plot_powerup.py build/demo/spec/startup/tt/powerup.txt build/demo/powerup.png
+	@echo "wrote build/demo/powerup.png"
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+* mc: power-up calibration at 27 C, run once for the mismatch sample and once without mismatch
+.include $ROOT/spice/bg_core.spice
+.include $ROOT/spice/bg_amp.spice
+.include $ROOT/spice/bandgap_analog.spice
+.include $ROOT/spice/bandgap_top.spice
+.include $ROOT/benches/include/powerup.sp
+.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/cal_sar.vvp"]
+
+xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
+
+.save v(vdd) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+.control
+tran 20n 90u
+meas tran uncal avg v(vref) from=26u to=27.5u
+meas tran cal avg v(vref) from=85u to=90u
+meas tran t0 find v(trim0) at=88u
+meas tran t1 find v(trim1) at=88u
+meas tran t2 find v(trim2) at=88u
+meas tran t3 find v(trim3) at=88u
+meas tran t4 find v(trim4) at=88u
+meas tran vdd_end find v(vdd) at=88u
+let trip = 0.5 * vdd_end
+let code = (t0 gt trip) + 2 * (t1 gt trip) + 4 * (t2 gt trip) + 8 * (t3 gt trip) + 16 * (t4 gt trip)
+echo "vref_cal = $&cal"
+echo "vref_uncal = $&uncal"
+echo "code = $&code"
+.endc
+.end

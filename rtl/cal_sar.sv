@@ -1,0 +1,127 @@
+`timescale 1ns/1ps
+
+// Nulls the offset of the bandgap error amplifier at every power-up.
+// After reset the loop runs uncalibrated for 16 cycles, then SW_HOLD opens, both amplifier inputs are
+// tied together and a 5-bit binary search sets trim from the comparator (4 cycles a bit, MSB first).
+// The loop is then closed with amp_out parked low, and valid rises 16 cycles later.
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic [4:0] trim,
+    output logic       hold,
+    output logic       tie,
+    output logic       cc_off,
+    output logic       park,
+    output logic       comp_en,
+    output logic       comp_clk,
+    output logic       valid
+);
+
+    typedef enum logic [2:0] {
+        WAIT   = 3'd0,
+        HOLD   = 3'd1,
+        SEARCH = 3'd2,
+        CLOSE  = 3'd3,
+        RUN    = 3'd4
+    } state_t;
+
+    localparam logic [4:0] TRIM_MID = 5'd16;
+
+    state_t     state;
+    logic [3:0] count;
+    logic [2:0] bit_index;
+
+    // Only count[0] moves on the first edge after rst_n is released, so a release close to a
+    // clock edge can't leave the state machine split between two states.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= WAIT;
+            count     <= '0;
+            bit_index <= 3'd4;
+            trim      <= TRIM_MID;
+            hold      <= 1'b0;
+            tie       <= 1'b0;
+            cc_off    <= 1'b0;
+            park      <= 1'b1;
+            comp_en   <= 1'b0;
+            comp_clk  <= 1'b0;
+            valid     <= 1'b0;
+        end else begin
+            case (state)
+
+                // uncalibrated loop
+                WAIT: begin
+                    count <= count + 4'd1;
+                    if (count == 4'd1)
+                        park <= 1'b0;
+                    if (count == 4'd15) begin
+                        state <= HOLD;
+                        count <= '0;
+                        hold  <= 1'b1;
+                    end
+                end
+
+                // open the loop
+                HOLD: begin
+                    count <= count + 4'd1;
+                    if (count == 4'd0) begin
+                        tie     <= 1'b1;
+                        cc_off  <= 1'b1;
+                        comp_en <= 1'b1;
+                    end else begin
+                        state     <= SEARCH;
+                        count     <= '0;
+                        bit_index <= 3'd4;
+                        trim      <= TRIM_MID;
+                    end
+                end
+
+                // one bit: trial code, two settling cycles, one strobe cycle
+                SEARCH: begin
+                    count <= count + 4'd1;
+                    if (count == 4'd2)
+                        comp_clk <= 1'b1;
+                    if (count == 4'd3) begin
+                        comp_clk        <= 1'b0;
+                        count           <= '0;
+                        trim[bit_index] <= cmp;
+                        if (bit_index != 3'd0) begin
+                            trim[bit_index - 3'd1] <= 1'b1;
+                            bit_index              <= bit_index - 3'd1;
+                        end else begin
+                            state   <= CLOSE;
+                            park    <= 1'b1;
+                            cc_off  <= 1'b0;
+                            tie     <= 1'b0;
+                            comp_en <= 1'b0;
+                        end
+                    end
+                end
+
+                // close the loop from a parked output
+                CLOSE: begin
+                    count <= count + 4'd1;
+                    if (count == 4'd0)
+                        hold <= 1'b0;
+                    else begin
+                        state <= RUN;
+                        count <= '0;
+                        park  <= 1'b0;
+                    end
+                end
+
+                RUN: begin
+                    if (!valid) begin
+                        count <= count + 4'd1;
+                        if (count == 4'd15)
+                            valid <= 1'b1;
+                    end
+                end
+
+                default: state <= WAIT;
+            endcase
+        end
+    end
+
+endmodule
