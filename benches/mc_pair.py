@@ -11,7 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "mc_body.sp"
+LOGIC = "$ROOT/build/sim/cal_sar.vvp"
 NAMES = ("vref_cal", "vref_uncal", "code")
+# a run takes about a minute; d_cosim can hang for good when its logic fails to start
+TIME_LIMIT_S = 900
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -42,17 +45,28 @@ def without_mismatch(header):
 
 
 def simulate(label, header, netlist, folder):
-    body = BODY.read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowercases d_cosim's sim_args, so the compiled SAR is reached through a link in the run folder
+    link = folder / "cal_sar.vvp"
+    if not link.exists():
+        link.symlink_to(Path(LOGIC.replace("$ROOT", str(ROOT))))
+    body = BODY.read_text()
+    if LOGIC not in body:
+        raise BenchError(f"{BODY} does not name {LOGIC}")
+    body = body.replace(LOGIC, "./cal_sar.vvp").replace("$ROOT", str(ROOT))
     title, rest = body.split("\n", 1)
     deck = folder / f"{label}.sp"
     deck.write_text(f"{title}\n{header}\n.include {netlist}\n{rest}")
     log = folder / f"{label}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=TIME_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{label}: ngspice still running after {TIME_LIMIT_S} s, see {log}") from None
     text = log.read_text()
     if result.returncode != 0:
         raise BenchError(f"{label}: ngspice exited with {result.returncode}, see {log}")
-    for fault in ("Error", "failed!", "mismatched XSPICE"):
+    for fault in ("Error", "failed!", "mismatched XSPICE", "Unable to open"):
         if fault in text:
             raise BenchError(f"{label}: '{fault}' in {log}")
     return read_figures(text)

@@ -104,3 +104,11 @@ Planted offsets beyond the DAC range
    therefore out of range at ss_cold and at the edge at ss_hot: the residual there was 4.4 and 1.3 LSB (caloffset
    bench with the rows run at every corner, not gating). The rows at ±15.5 LSB hold tt only; ±12 LSB (3 mV) is held
    at every corner, with a worst residual of 0.89 LSB at ss_cold.
+
+d_cosim in a folder with capitals
+   The first CI run on a clean clone hung in one mc sample. ngspice lowercases the string in d_cosim's
+   ``sim_args``, so in a folder whose name has capitals the compiled SAR was not found, Icarus ended at once, and
+   the co-simulation thread and ngspice each waited for the other. Other samples went on with no logic and
+   reported zero ports. ``mc_pair.py`` now reaches the compiled SAR through a link in the run folder (as the
+   sign-off command does for plain decks), refuses a log that says the file could not be opened, and stops a run
+   after 15 minutes.
