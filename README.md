@@ -143,5 +143,5 @@ make test
 
 `make sim BENCH=startup CORNER=tt` runs one bench at one corner, and `make demo` plots a power-up at tt into
 `build/demo/powerup.png` (it needs matplotlib: `pip install ".[plot]"`). `.ci/run` installs what CI needs and runs
-`make test`. The whole of it took 208 s on a clean clone of this tree with an empty HOME, on this 8-core machine
-(`signoff run` 194 s of it), inside the 30-minute aim.
+`make test`. The whole of it took 180 s on a clean clone with an empty HOME, on this 8-core machine
+(`signoff run` 167 s of it), inside the 30-minute aim.
