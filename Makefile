@@ -10,9 +10,9 @@ RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 BENCH  ?= startup
 CORNER ?= tt
 
-.PHONY: all netlists logic benches ratio test pytest signoff sim demo clean
+.PHONY: all netlists logic benches layout ratio test pytest signoff sim demo clean
 
-all: netlists logic benches
+all: netlists logic benches layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) --netlist_filename $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# the drawn core leaves; Magic reads the script from the project's root
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,bg_qarray bg_rarray amp_pair))
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@for f in $(LAYOUTS); do test -f $$f || { tail -20 build/layout/magic.log; echo "$$f: not written"; exit 1; }; done
 
 # the SAR for d_cosim in ngspice
 logic: build/sim/cal_sar.vvp
