@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
 // Nulls the offset of the bandgap error amplifier at every power-up.
-// After reset the loop runs uncalibrated for 16 cycles, then SW_HOLD opens, both amplifier inputs are
+// After reset the loop runs uncalibrated for 24 cycles, then SW_HOLD opens, both amplifier inputs are
 // tied together and a 5-bit binary search sets trim from the comparator (4 cycles a bit, MSB first).
-// The loop is then closed with amp_out parked low, and valid rises 16 cycles later.
+// The output is then parked at the replica of VG for a cycle, the loop is closed, and valid rises
+// 24 cycles later.
 module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,10 +27,12 @@ module cal_sar (
         RUN    = 3'd4
     } state_t;
 
-    localparam logic [4:0] TRIM_MID = 5'd16;
+    localparam logic [4:0] TRIM_MID    = 5'd16;
+    localparam logic [4:0] WAIT_LAST   = 5'd23;
+    localparam logic [4:0] RUN_LAST    = 5'd23;
 
     state_t     state;
-    logic [3:0] count;
+    logic [4:0] count;
     logic [2:0] bit_index;
 
     // Only count[0] moves on the first edge after rst_n is released, so a release close to a
@@ -52,10 +55,10 @@ module cal_sar (
 
                 // uncalibrated loop
                 WAIT: begin
-                    count <= count + 4'd1;
-                    if (count == 4'd1)
+                    count <= count + 5'd1;
+                    if (count == 5'd1)
                         park <= 1'b0;
-                    if (count == 4'd15) begin
+                    if (count == WAIT_LAST) begin
                         state <= HOLD;
                         count <= '0;
                         hold  <= 1'b1;
@@ -64,8 +67,8 @@ module cal_sar (
 
                 // open the loop
                 HOLD: begin
-                    count <= count + 4'd1;
-                    if (count == 4'd0) begin
+                    count <= count + 5'd1;
+                    if (count == 5'd0) begin
                         tie     <= 1'b1;
                         cc_off  <= 1'b1;
                         comp_en <= 1'b1;
@@ -79,10 +82,10 @@ module cal_sar (
 
                 // one bit: trial code, two settling cycles, one strobe cycle
                 SEARCH: begin
-                    count <= count + 4'd1;
-                    if (count == 4'd2)
+                    count <= count + 5'd1;
+                    if (count == 5'd2)
                         comp_clk <= 1'b1;
-                    if (count == 4'd3) begin
+                    if (count == 5'd3) begin
                         comp_clk        <= 1'b0;
                         count           <= '0;
                         trim[bit_index] <= cmp;
@@ -92,29 +95,29 @@ module cal_sar (
                         end else begin
                             state   <= CLOSE;
                             park    <= 1'b1;
-                            cc_off  <= 1'b0;
                             tie     <= 1'b0;
                             comp_en <= 1'b0;
                         end
                     end
                 end
 
-                // close the loop from a parked output
+                // One cycle brings the parked output to the replica of VG, then Cc, SW_HOLD and park
+                // change on one edge, so the loop closes with the output where VG already is.
                 CLOSE: begin
-                    count <= count + 4'd1;
-                    if (count == 4'd0)
-                        hold <= 1'b0;
-                    else begin
-                        state <= RUN;
-                        count <= '0;
-                        park  <= 1'b0;
+                    count <= count + 5'd1;
+                    if (count == 5'd1) begin
+                        state  <= RUN;
+                        count  <= '0;
+                        hold   <= 1'b0;
+                        park   <= 1'b0;
+                        cc_off <= 1'b0;
                     end
                 end
 
                 RUN: begin
                     if (!valid) begin
-                        count <= count + 4'd1;
-                        if (count == 4'd15)
+                        count <= count + 5'd1;
+                        if (count == RUN_LAST)
                             valid <= 1'b1;
                     end
                 end

@@ -5,13 +5,14 @@
 + trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 hold_in tie_in ccoff_in park_in compen_in compclk_in
 + trim0 trim1 trim2 trim3 trim4
 
-* core and start-up
-xcore vdd vss vg a b vref iamp idac isense bg_core
+* core, start-up and the bias that does not come from VG
+xcore vdd vss vg a b vref isense bg_core
 xstart vdd vss vg isense bg_startup
+xbias vdd vss iamp ivi icas vpark vflat bg_bias
 
 * error amplifier and trim DAC
-xamp vdd vss inp_amp a amp_out iamp dacp dacn ccoff park bg_amp
-xdac vdd vss idac trim0 trim1 trim2 trim3 trim4 dacp dacn ccoff cal_dac
+xamp vdd vss inp_amp a amp_out iamp dacp dacn ccoff park vpark bg_amp
+xdac vdd vss vflat ivi icas trim0 trim1 trim2 trim3 trim4 dacp dacn ccoff cal_dac
 
 * calibration switches, divider and comparator
 xsw vdd vss a b inp_amp amp_sw vg tie hold cal_switch
