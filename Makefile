@@ -10,7 +10,7 @@ RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 BENCH  ?= startup
 CORNER ?= tt
 
-.PHONY: all netlists logic benches layout ratio test pytest signoff sim demo clean
+.PHONY: all netlists logic benches layout ratio test pytest signoff sim demo crossings mc100 clean
 
 all: netlists logic benches layout
 
@@ -68,6 +68,7 @@ pytest:
 
 signoff: all
 	signoff run signoff/bandgap.toml
+	signoff run signoff/core_layout.toml
 
 sim: all
 	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
@@ -77,6 +78,18 @@ demo: all
 	signoff sim signoff/bandgap.toml startup --corner tt --out build/demo
 	$(PYTHON) scripts/plot_powerup.py build/demo/spec/startup/tt/powerup.txt build/demo/powerup.png
 	@echo "wrote build/demo/powerup.png"
+
+# outside CI: the crossings of the ranges that no locked corner runs, and a larger mismatch set on seeds CI
+# doesn't use; the results are recorded in doc/design_notes.rst and the README
+CROSSINGS := ss_cold_1v98,ff_hot_1v62,ff_typrc_cold,tt_highrc_cold,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_hot,ff_highrc_cold_1v62
+
+crossings: all
+	signoff sim crossings/crossings.toml startup loop line trimstep caloffset rsthold --corner $(CROSSINGS) --out build/crossings
+
+mc100: all
+	signoff sim signoff/bandgap.toml mc --corner tt --samples 100 --seed 1001 --out build/mc100/tt
+	signoff sim signoff/bandgap.toml mc --corner ss_cold --samples 20 --seed 2001 --out build/mc100/ss_cold
+	signoff sim signoff/bandgap.toml mc --corner ff_cold --samples 20 --seed 3001 --out build/mc100/ff_cold
 
 clean:
 	rm -rf build

@@ -17,21 +17,21 @@ xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 
 .save v(lsb_probe) v(xtop.xana.a) v(xtop.xana.b) v(vdd) v(vref) v(valid) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup)
 .control
-tran 20n 100u
-meas tran vref_end avg v(vref) from=90u to=100u
-meas tran iavg avg i(vsup) from=90u to=100u
-meas tran vdd_end find v(vdd) at=95u
-meas tran t0 find v(trim0) at=95u
-meas tran t1 find v(trim1) at=95u
-meas tran t2 find v(trim2) at=95u
-meas tran t3 find v(trim3) at=95u
-meas tran t4 find v(trim4) at=95u
+tran 20n 110u
+meas tran vref_end avg v(vref) from=100u to=110u
+meas tran iavg avg i(vsup) from=100u to=110u
+meas tran vdd_end find v(vdd) at=105u
+meas tran t0 find v(trim0) at=105u
+meas tran t1 find v(trim1) at=105u
+meas tran t2 find v(trim2) at=105u
+meas tran t3 find v(trim3) at=105u
+meas tran t4 find v(trim4) at=105u
 let trip = 0.5 * vdd_end
 let code = (t0 gt trip) + 2 * (t1 gt trip) + 4 * (t2 gt trip) + 8 * (t3 gt trip) + 16 * (t4 gt trip)
 * in closed loop the amplifier holds B - A at minus its remaining input offset
-meas tran lsb_v find v(lsb_probe) at=95u
-meas tran a_end avg v(xtop.xana.a) from=90u to=100u
-meas tran b_end avg v(xtop.xana.b) from=90u to=100u
+meas tran lsb_v find v(lsb_probe) at=105u
+meas tran a_end avg v(xtop.xana.a) from=100u to=110u
+meas tran b_end avg v(xtop.xana.b) from=100u to=110u
 let residual = abs(b_end - a_end) / lsb_v
 let icore = -iavg * 1e6
 echo "code = $&code"

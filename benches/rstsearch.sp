@@ -10,7 +10,7 @@
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/cal_sar.vvp"]
 
 * reset while the first trial settles, with the output at the top rail
-.param rst_again = 31.2u
+.param rst_again = 39.2u
 
 vlsb lsb_probe 0 {lsb}
 xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
@@ -18,17 +18,17 @@ xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 .save v(lsb_probe) v(vdd) v(vref) v(xtop.amp_out) v(xtop.xana.vg) v(xtop.xana.a) v(xtop.xana.b)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup)
 .control
-tran 20n 130u
-meas tran out_at_reset find v(xtop.amp_out) at=31.2u
-meas tran vdd_end find v(vdd) at=125u
+tran 20n 140u
+meas tran out_at_reset find v(xtop.amp_out) at=39.2u
+meas tran vdd_end find v(vdd) at=135u
 let out_share = out_at_reset / vdd_end
-meas tran vref_low min v(vref) from=31.2u to=130u
-meas tran vg_high max v(xtop.xana.vg) from=31.2u to=130u
-meas tran vref_end avg v(vref) from=120u to=130u
-meas tran iavg avg i(vsup) from=120u to=130u
-meas tran lsb_v find v(lsb_probe) at=125u
-meas tran a_end avg v(xtop.xana.a) from=120u to=130u
-meas tran b_end avg v(xtop.xana.b) from=120u to=130u
+meas tran vref_low min v(vref) from=39.2u to=140u
+meas tran vg_high max v(xtop.xana.vg) from=39.2u to=140u
+meas tran vref_end avg v(vref) from=130u to=140u
+meas tran iavg avg i(vsup) from=130u to=140u
+meas tran lsb_v find v(lsb_probe) at=135u
+meas tran a_end avg v(xtop.xana.a) from=130u to=140u
+meas tran b_end avg v(xtop.xana.b) from=130u to=140u
 let residual = abs(b_end - a_end) / lsb_v
 let icore = -iavg * 1e6
 echo "out_at_reset_share = $&out_share"

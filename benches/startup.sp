@@ -24,6 +24,8 @@ if tvalid gt tlast
 end
 let t_settle = tset * 1e6
 let idd = -iavg * 1e6
+meas tran vref_at_valid find v(vref) at=tvalid
+let valid_err = abs(vref_at_valid - vref_end) * 1e3
 meas tran c0 find v(trim0) at=175u
 meas tran c1 find v(trim1) at=175u
 meas tran c2 find v(trim2) at=175u
@@ -39,5 +41,6 @@ echo "vref = $&vref_end"
 echo "t_settle_us = $&t_settle"
 echo "idd_ua = $&idd"
 echo "code = $&code"
+echo "valid_error_mv = $&valid_err"
 .endc
 .end

@@ -1,0 +1,105 @@
+"""caldrift bench: calibrate with an offset planted, hold the code, and sweep temperature.
+
+For each calibration temperature (-40 and 125 C) the part is powered up three times with the SAR acting, with
+-12, 0 and +12 steps of offset planted at the amplifier's input. Each code is then held in closed loop from -40 to
+125 C with its offset still planted. The offset part is judged against the offset-free part calibrated at the same
+temperature: the spread of their difference over temperature, and the offset part's own box TC.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+from spicerun import ROOT, NUMBER, BenchError, deck, replace_once, simulate
+
+CAL_BODY = ROOT / "benches" / "caldrift_cal.sp"
+SWEEP_BODY = ROOT / "benches" / "caldrift_sweep.sp"
+LSB = 0.25e-3
+CAL_TEMPS = (-40, 125)
+OFFSETS_LSB = (-12, 12)
+NOMINAL_C = 27.0
+
+
+def read_sweep(path):
+    """Temperatures and VREF from a wrdata file of the sweep (two columns)."""
+    temps, vrefs = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise BenchError(f"{path}:{number}: not two numbers: {line!r}")
+        temps.append(float(fields[0]))
+        vrefs.append(float(fields[1]))
+    if len(temps) < 3:
+        raise BenchError(f"{path}: {len(temps)} points, a sweep needs at least 3")
+    return temps, vrefs
+
+
+def at(temps, values, temp):
+    """Linear interpolation of values at temp, inside the swept range."""
+    for (t0, v0), (t1, v1) in zip(zip(temps, values), zip(temps[1:], values[1:])):
+        if t0 <= temp <= t1:
+            return v0 + (v1 - v0) * (temp - t0) / (t1 - t0)
+    raise BenchError(f"{temp} C is outside the sweep, {temps[0]} to {temps[-1]} C")
+
+
+def box_tc_ppm(temps, vrefs):
+    """Box-method TC: the whole VREF range over the temperature range, relative to VREF at 27 C."""
+    span = max(temps) - min(temps)
+    return (max(vrefs) - min(vrefs)) / (at(temps, vrefs, NOMINAL_C) * span) * 1e6
+
+
+def drift_mv(temps, vrefs, free_temps, free_vrefs):
+    """Spread over temperature of VREF(offset part) - VREF(offset-free part), in mV."""
+    if temps != free_temps:
+        raise BenchError("the two sweeps have different temperatures")
+    difference = [a - b for a, b in zip(vrefs, free_vrefs)]
+    return (max(difference) - min(difference)) * 1e3
+
+
+def figures(sweeps):
+    """The bench's figures from {(cal_temp, offset_lsb): (temps, vrefs)}; the worst case over both picks."""
+    tcs, drifts = [], []
+    for cal_temp in CAL_TEMPS:
+        free = sweeps[(cal_temp, 0)]
+        for offset in OFFSETS_LSB:
+            temps, vrefs = sweeps[(cal_temp, offset)]
+            tcs.append(box_tc_ppm(temps, vrefs))
+            drifts.append(drift_mv(temps, vrefs, *free))
+    return {"tc_ppm": max(tcs), "err_mv": max(drifts)}
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    except KeyError as missing:
+        print(f"caldrift: {missing} is not set", file=sys.stderr)
+        return 2
+
+    sweeps = {}
+    try:
+        for cal_temp in CAL_TEMPS:
+            cal_header = replace_once(header, r"^\.temp\s+\S+", f".temp {cal_temp}", ".temp")
+            for offset in (0,) + OFFSETS_LSB:
+                label = f"t{cal_temp}_v{offset}".replace("-", "m")
+                params = (("vos_lsb", offset), ("lsb", LSB))
+                code = simulate(f"cal_{label}", deck(CAL_BODY, cal_header, netlist, params), folder, ("code",))["code"]
+                simulate(f"sweep_{label}", deck(SWEEP_BODY, header, netlist, params + (("code", int(code)),)),
+                         folder, ("points",))
+                sweep = folder / f"sweep_{label}.txt"
+                (folder / "sweep.txt").rename(sweep)
+                sweeps[(cal_temp, offset)] = read_sweep(sweep)
+                print(f"code_{label} = {int(code)}")
+        results = figures(sweeps)
+    except (BenchError, OSError) as error:
+        print(f"caldrift: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+"""Runs the command benches' decks on the header and netlist that signoff hands over, and reads their figures."""
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC = "$ROOT/build/sim/cal_sar.vvp"
+# a power-up takes about a minute; d_cosim can hang for good when its logic fails to start
+TIME_LIMIT_S = 900
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAULTS = ("Error", "failed!", "mismatched XSPICE", "Unable to open")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_figures(log, names):
+    """The last 'name = number' line of each name in an ngspice log."""
+    figures = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S*)\s*", line)
+        if match and match.group(1) in names:
+            if not re.fullmatch(NUMBER, match.group(2)):
+                raise BenchError(f"{match.group(1)}: not a number: {match.group(2)!r}")
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return figures
+
+
+def replace_once(text, pattern, line, what):
+    text, count = re.subn(pattern, line, text, flags=re.M)
+    if count != 1:
+        raise BenchError(f"expected one {what} line in the header, found {count}")
+    return text
+
+
+def deck(body_file, header, netlist, params=()):
+    """A deck from a bench body: its title, the header, the netlist, the body, then the .param lines.
+
+    The .param lines go last because ngspice keeps the last value of a parameter, as signoff's own decks do.
+    ngspice lowercases d_cosim's sim_args, so the compiled SAR is reached through a link in the run folder.
+    """
+    body = Path(body_file).read_text().replace(LOGIC, "./cal_sar.vvp").replace("$ROOT", str(ROOT))
+    title, rest = body.split("\n", 1)
+    rest, count = re.subn(r"^\.end\s*$", "", rest, flags=re.M)
+    if count != 1:
+        raise BenchError(f"{body_file}: expected one .end line, found {count}")
+    settings = "".join(f".param {name} = {value}\n" for name, value in params)
+    return f"{title}\n{header}\n.include {netlist}\n{rest.rstrip()}\n{settings}.end\n"
+
+
+def simulate(label, text, folder, names):
+    folder = Path(folder)
+    link = folder / "cal_sar.vvp"
+    if not link.exists():
+        link.symlink_to(Path(LOGIC.replace("$ROOT", str(ROOT))))
+    path = folder / f"{label}.sp"
+    path.write_text(text)
+    log = folder / f"{label}.log"
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=TIME_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{label}: ngspice still running after {TIME_LIMIT_S} s, see {log}") from None
+    output = log.read_text()
+    if result.returncode != 0:
+        raise BenchError(f"{label}: ngspice exited with {result.returncode}, see {log}")
+    for fault in FAULTS:
+        if fault in output:
+            raise BenchError(f"{label}: '{fault}' in {log}")
+    return read_figures(output, names)
