@@ -11,7 +11,6 @@ xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 .save v(vdd) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .control
 tran 20n 100u
-meas tran uncal avg v(vref) from=33u to=35.5u
 meas tran cal avg v(vref) from=92u to=100u
 meas tran t0 find v(trim0) at=96u
 meas tran t1 find v(trim1) at=96u
@@ -22,7 +21,6 @@ meas tran vdd_end find v(vdd) at=96u
 let trip = 0.5 * vdd_end
 let code = (t0 gt trip) + 2 * (t1 gt trip) + 4 * (t2 gt trip) + 8 * (t3 gt trip) + 16 * (t4 gt trip)
 echo "vref_cal = $&cal"
-echo "vref_uncal = $&uncal"
 echo "code = $&code"
 .endc
 .end

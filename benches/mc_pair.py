@@ -1,7 +1,9 @@
 """mc bench: one mismatch sample's power-up calibration against the same part without mismatch.
 
 The SAR runs in Icarus through d_cosim, which cannot start a second time in one ngspice process, so the
-mismatch-free run is a second ngspice process on the same header with MC_MM_SWITCH set to 0.
+mismatch-free run is a second ngspice process on the same header with MC_MM_SWITCH set to 0. The uncalibrated
+VREF of each comes from a DC operating point at code 16, because VREF's filter is still charging when the
+power-up reaches the search.
 """
 import os
 import sys
@@ -10,7 +12,9 @@ from pathlib import Path
 from spicerun import ROOT, BenchError, deck, replace_once, simulate
 
 BODY = ROOT / "benches" / "mc_body.sp"
-NAMES = ("vref_cal", "vref_uncal", "code")
+UNCAL_BODY = ROOT / "benches" / "mc_uncal.sp"
+NAMES = ("vref_cal", "code")
+UNCAL_NAMES = ("vref_uncal",)
 
 
 def without_mismatch(header):
@@ -37,8 +41,11 @@ def main():
         print(f"mc_pair: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        sample = simulate("sample", deck(BODY, header, netlist), folder, NAMES)
-        nominal = simulate("nominal", deck(BODY, without_mismatch(header), netlist), folder, NAMES)
+        runs = {}
+        for label, part in (("sample", header), ("nominal", without_mismatch(header))):
+            runs[label] = simulate(label, deck(BODY, part, netlist), folder, NAMES)
+            runs[label].update(simulate(f"{label}_uncal", deck(UNCAL_BODY, part, netlist), folder, UNCAL_NAMES))
+        sample, nominal = runs["sample"], runs["nominal"]
     except (BenchError, OSError) as error:
         print(f"mc_pair: {error}", file=sys.stderr)
         return 1

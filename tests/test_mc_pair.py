@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from mc_pair import NAMES, figures, without_mismatch  # noqa: E402
+from mc_pair import NAMES, UNCAL_NAMES, figures, without_mismatch  # noqa: E402
 from spicerun import BenchError, read_figures  # noqa: E402
 
 LOG = """Circuit: * mc
@@ -16,23 +16,23 @@ code = 9
 
 
 def test_reads_echoed_figures():
-    assert read_figures(LOG, NAMES) == {"vref_cal": 1.23429, "vref_uncal": 1.24281, "code": 9.0}
+    assert read_figures(LOG, NAMES + UNCAL_NAMES) == {"vref_cal": 1.23429, "vref_uncal": 1.24281, "code": 9.0}
 
 
 def test_missing_figure_fails():
     with pytest.raises(BenchError, match="no value for code"):
-        read_figures(LOG.replace("code = 9\n", ""), NAMES)
+        read_figures(LOG.replace("code = 9\n", ""), NAMES + UNCAL_NAMES)
 
 
 def test_empty_echo_fails():
     # ngspice echoes an empty value when the vector behind it was never made
     with pytest.raises(BenchError, match="not a number"):
-        read_figures(LOG.replace("vref_cal = 1.23429", "vref_cal = "), NAMES)
+        read_figures(LOG.replace("vref_cal = 1.23429", "vref_cal = "), NAMES + UNCAL_NAMES)
 
 
 def test_garbled_value_fails():
     with pytest.raises(BenchError, match="not a number"):
-        read_figures(LOG.replace("1.24281", "1.2x4281"), NAMES)
+        read_figures(LOG.replace("1.24281", "1.2x4281"), NAMES + UNCAL_NAMES)
 
 
 def test_error_is_magnitude_and_uncalibrated_is_signed_both_ways():
