@@ -5,12 +5,11 @@ For each calibration temperature (-40 and 125 C) the part is powered up three ti
 125 C with its offset still planted. The offset part is judged against the offset-free part calibrated at the same
 temperature: the spread of their difference over temperature, and the offset part's own box TC.
 """
-import os
 import re
 import sys
 from pathlib import Path
 
-from spicerun import ROOT, NUMBER, BenchError, deck, replace_once, simulate
+from spicerun import NUMBER, ROOT, BenchError, deck, replace_once, signoff_inputs, simulate
 
 CAL_BODY = ROOT / "benches" / "caldrift_cal.sp"
 SWEEP_BODY = ROOT / "benches" / "caldrift_sweep.sp"
@@ -70,11 +69,9 @@ def figures(sweeps):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    except KeyError as missing:
-        print(f"caldrift: {missing} is not set", file=sys.stderr)
+        header, netlist, folder = signoff_inputs()
+    except (BenchError, OSError) as error:
+        print(f"caldrift: {error}", file=sys.stderr)
         return 2
 
     sweeps = {}

@@ -5,11 +5,9 @@ mismatch-free run is a second ngspice process on the same header with MC_MM_SWIT
 VREF of each comes from a DC operating point at code 16, because VREF's filter is still charging when the
 power-up reaches the search.
 """
-import os
 import sys
-from pathlib import Path
 
-from spicerun import ROOT, BenchError, deck, replace_once, simulate
+from spicerun import ROOT, BenchError, deck, replace_once, signoff_inputs, simulate
 
 BODY = ROOT / "benches" / "mc_body.sp"
 UNCAL_BODY = ROOT / "benches" / "mc_uncal.sp"
@@ -34,11 +32,9 @@ def figures(sample, nominal):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    except KeyError as missing:
-        print(f"mc_pair: {missing} is not set", file=sys.stderr)
+        header, netlist, folder = signoff_inputs()
+    except (BenchError, OSError) as error:
+        print(f"mc_pair: {error}", file=sys.stderr)
         return 2
     try:
         runs = {}

@@ -10,6 +10,7 @@
 .param clk_cycles = {ramp * 1e6 + 95}
 .csparam t_end = {ramp + 100u}
 .csparam t_up = {ramp}
+.csparam v_half = {vdd / 2}
 xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 
 .save v(vref) v(valid) v(vdd) v(xtop.xana.a) v(xtop.xana.b)
@@ -20,8 +21,8 @@ meas tran vref_end avg v(vref) from=t_last to=t_end
 meas tran a_end avg v(xtop.xana.a) from=t_last to=t_end
 meas tran b_end avg v(xtop.xana.b) from=t_last to=t_end
 meas tran vref_high max v(vref) from=t_up to=t_end
-let valid_share = v(valid) / (v(vdd) + 1e-3)
-meas tran t_valid when valid_share=0.5 rise=1
+* an absolute threshold: while VDD is only millivolts, leakage holds VALID at a share of it
+meas tran t_valid when v(valid)=v_half rise=1
 let valid_after_ramp = (t_valid - t_up) * 1e6
 let residual = abs(b_end - a_end) / 0.25m
 echo "vref = $&vref_end"

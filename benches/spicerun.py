@@ -1,4 +1,5 @@
 """Runs the command benches' decks on the header and netlist that signoff hands over, and reads their figures."""
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -13,6 +14,15 @@ FAULTS = ("Error", "failed!", "mismatched XSPICE", "Unable to open")
 
 class BenchError(RuntimeError):
     pass
+
+
+def signoff_inputs():
+    """The header text, the netlist path and the run folder that signoff hands a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set") from None
 
 
 def read_figures(log, names):

@@ -33,11 +33,10 @@ Loop
 
 Amplifier bias fed back through VG
    The first whole-circuit loop run gave 23 degrees of phase margin at tt and 16 at ff_hot (loop bench), against
-   74 degrees for the amplifier alone with a stand-in core. Pamp, which sources the amplifier's bias, has its gate
-   on VG, so VG also moves the second stage's sink current. That is a positive local loop of about 0.85 near the
-   0.2 MHz crossover. With an ideal bias source in a scratch copy the margin came back to 68 degrees. Pamp's gate
-   now sits behind a 1 MOhm res_high_po and a 7 pF PMOS capacitor (a 20 kHz low-pass) in ``bg_mirror``. The loop
-   bench then gave 76, 96, 77 and 66 degrees at tt, ss_cold, ss_hot and ff_hot.
+   74 degrees for the amplifier alone with a stand-in core. Pamp, which sourced the amplifier's bias, had its gate
+   on VG, so VG also moved the second stage's sink current. That is a positive local loop of about 0.85 near the
+   0.2 MHz crossover. The first cut low-passed Pamp's gate (1 MOhm, 7 pF). That filter later set a 9 us tail at
+   VALID (see "Bias that does not come from VG" below), and the amplifier's bias now comes from ``bg_bias``.
 
 VG sits far lower than planned
    The plan put VG near VDD - 0.7 V. The long PMOS of ``bg_mirror`` need 1.1 to 1.3 V of VSG, so VG is 0.30 V at
@@ -112,3 +111,107 @@ d_cosim in a folder with capitals
    reported zero ports. ``mc_pair.py`` now reaches the compiled SAR through a link in the run folder (as the
    sign-off command does for plain decks), refuses a log that says the file could not be opened, and stops a run
    after 15 minutes.
+
+Corners and crossings
+---------------------
+
+Failures met while closing the five corners, in the order they were found. Figures come from scratch copies of
+the benches with the circuit of the time, unless a bench of ``signoff/bandgap.toml`` is named.
+
+Start-up oscillation at ff_cold
+   At ff, slow passives, -40 C and 1.98 V the power-up never settled (startup bench: VREF 1.058 V, settle 180 us).
+   In the waveforms the loop raised VG to 1.1 V, the core current fell, the start-up's kick node went to 1.7 V and
+   pulled VG to 0.6 V, and the amplifier pushed back: a relaxation oscillation at about 2.2 MHz. The DC operating
+   point was still stable, but the sense mirror's capacity (1.5 times an eighth of a branch, 0.46 uA) was only 1.6
+   times the trip reference (0.28 uA at that corner, a strong-inversion PMOS that grows at cold and high supply).
+   The sense mirror now has a gain of 6 and doubles once the core runs (hysteresis through ``run``), and the kick
+   is a W 1 L 20 device of about 10 uA, so it no longer overshoots VG. The power-up then settles at every corner.
+
+Bias that does not come from VG
+   The park replica, the trip of RV-3 and the amplifier's bias all need a current that does not come from VG.
+   ``bg_bias`` is a weak-inversion delta-VGS cell (n VT ln 8 across Rp, the same resistor type as R1). Its current
+   stays at 0.89 to 0.96 of a core branch unit over the corners, so ``vpark`` sits 2 to 15 mV from VG (op bench,
+   five corners). The amplifier now takes its whole bias from this cell, which removed the VG-to-bias loop and the
+   20 kHz filter that the first cut needed for it.
+
+DAC units that never woke up
+   With units of W 2 L 20 at 2.5 nA and a 14-unit diode, the shared gate node carried about 17 pF and was charged
+   by 33 nA. It reached 0.4 V only after some 200 us, so the first searches ran with no DAC current and returned
+   code 31 or 0. The units are now W 1 L 4 (same 2.5 nA, a quarter of the capacitance) with a 64-unit diode of the
+   same geometry, so the ratio still holds over temperature and the node settles within the wait phase.
+
+V-to-I converter at ss_cold
+   The OTA that forces the flat voltage across RX needed 1.81 V (an input VGS of 0.72 V plus a 1.09 V PMOS load) at
+   ss, -40 C, and had 1.62 V, so its input devices sat in triode and RX carried 21 mV too little. Its load and the
+   forcing PMOS are now pfet_01v8_lvt.
+
+Cascode rail of the DAC switches
+   A rail of two stacked diodes (1.2 to 1.45 V) left the bit nodes above d1 at ss_cold, so the switches ran in
+   triode. One diode and lvt switches put the bit nodes at 0.15 to 0.36 V.
+
+A replica too weak to pull VG down
+   During the supply ramp the start-up kick pulled VG and the replica to 0.22 V, and a single replica unit (0.5 uA
+   of pull-down) took about 5 us to bring them back, so VREF reached 1.8 V while rst_n was low (ff_cold). Four
+   replica units and the weaker kick bring the highest VREF after the ramp to 1.25 V.
+
+Bump at the release of park
+   With the output parked, the first stage ran open loop and d1 went to a rail. At release the second stage then
+   drove VG to 1.16 V, the core current collapsed and the start-up kicked again (ff_cold). d1 is now tied to d2
+   while parked, and the release is bumpless (VG moves by about 20 mV).
+
+Slow VREF with the filter capacitor
+   30 pF on VREF is charged by P3 alone, about 2 uA at cold, so VREF takes 15 to 20 us to come up and the search
+   started with VREF 4 % low. The wait phase and the run phase before VALID are now 24 cycles each. VALID rises at
+   83 us with VREF within 0.08 mV of final (row ``valid_error``).
+
+Systematic offset eating the trim range
+   With MP2 at W 6 the amplifier's own offset was -0.4 to -0.9 mV (d1 sat below d2), so a planted +15.5 LSB ran
+   past code 31 at four corners. MP2 at W 4.5 centres it within ±0.3 mV over temperature and corners (trimstep
+   bench), and the step was raised to about 0.29 mV (RX 6 x 460 um).
+
+The calibration shift
+   The search decides where the output crosses VDD/2, while the closed loop holds it at VG. With a second-stage
+   gain of about 50 the two points differed by 90 to 130 uV at the input (0.35 to 0.5 LSB, measured in DC by
+   sweeping a planted offset in both configurations). A PMOS cascode alone left 58 uV, because the sink's output
+   resistance then dominated. With both cascodes the shift is 14 to 34 uV (at most 0.14 LSB).
+
+DAC reference that carried the offset
+   The V-to-I first forced VREF across RX. During the search VG is held at the uncalibrated point, so VREF was
+   10.4 times the offset away from its final value (3 % for 15.5 LSB). The step was then 3 % larger in the search
+   than in the closed loop, and -15.5 LSB left 1.09 LSB at tt. The reference is now ``vflat``, a pnp VBE plus the
+   bias cell's PTAT current across a resistor, which neither VG nor the offset moves. Rfl was set for the least
+   box TC of vflat (820 um: 25 to 65 ppm/C).
+
+Bias cell following the supply
+   Line at code 31 was 2.2 mV. The bias cell's current rose 3.7 % from 1.62 to 1.98 V, because N2's drain sits at
+   VDD minus a VSG and N2's DIBL raised its current. Longer N1 and N2 (L 4) left 3.5 %. The cell is now cascoded
+   (N1c, N2c), which needs lvt PMOS in the cell for headroom at ss_cold. Its current then moves about 1 %, Pfl at
+   W 6 L 16 moves vflat by 0.6 %, and line at the trim ends is 1.2 to 1.6 mV (row ``line_codes``).
+
+Parameters in the command benches' decks
+   ngspice keeps the last value of a ``.param``, so a default in an included file overrode the value that a bench
+   set before the include (the held-reset bench ran with a 1 us reset at first). Benches set their values after
+   the includes, and ``benches/spicerun.py`` appends its values at the end of each deck, as signoff does.
+
+Runs outside CI
+---------------
+
+These runs use the circuit as committed, with the three drawn leaves extracted, and are repeated with the make
+targets named. Nothing in them gates CI.
+
+Crossings (``make crossings``, ``crossings/crossings.toml``)
+   The startup, loop, line, trimstep, caloffset and rsthold benches ran at eight crossings that no locked corner
+   covers: ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with typical passives at -40 C and 1.98 V, tt with
+   slow passives at -40 C and 1.98 V, ss with fast passives at -40 C and at 125 C (1.62 V), and ff with slow
+   passives at 125 C and 1.98 V and at -40 C and 1.62 V. Every row was met: VREF 1.2324 to 1.2381 V, line at most
+   0.86 mV (1.81 mV at code 31), phase margin 63.1 degrees or more, settling 83.0 us, residual at most 0.63 LSB
+   (±0.5, ±12 and ±15.5 steps), VREF at most 1.2615 V through the held reset, VALID within 0.28 mV of final, trim
+   step flat within 2.03 % with a span of 4.17 mV or more. The supply current row, which applies at typical
+   only, read 34.0 uA at ss with fast passives at 125 C (17.2 to 34.0 uA over the crossings).
+
+Supply ramps (``make crossings``, ramp bench)
+   Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners: VALID 73 us after the
+   ramp's end, VREF 1.2331 to 1.2382 V, the same codes and residuals as the 10 us ramp (at most 0.46 LSB), and
+   VREF at most 1.2573 V after the ramp. The first 1 ms run at ff_hot reported VALID during the ramp: its ratio
+   measure (VALID over VDD) tripped while VDD was a few millivolts and leakage held VALID at a share of it. The
+   bench now measures VALID against half the final supply.

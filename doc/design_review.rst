@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit work, by reading the specification and the plan and working concrete
-cases through them. A second review of the plan added cases R2-1 to R2-4. Each row gives the failing case as found,
-its severity, what the design does about it, and the run that covers it. Rows and benches named here are those of
-``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row yet.
+cases through them. A second review of the plan added cases R2-1 to R2-4. The first whole circuit was then reviewed
+by reading its netlists and running cases that the configuration did not run (RV-1 to RV-11). Each row gives the
+failing case as found, its severity, what the design does about it, and the run that covers it. Rows and benches
+named here are those of ``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +30,9 @@ its severity, what the design does about it, and the run that covers it. Rows an
      - Closing SW_HOLD with the amplifier output at the top rail drives VG to VDD, cuts off the core and the
        amplifier bias, and leaves VREF near 0 with VALID high.
      - serious
-     - The SAR holds the amplifier output low (``park``) before SW_HOLD closes and releases it a cycle later; the
-       amplifier has a keep-alive bias that does not come from VG; ``bg_startup`` stays armed whenever the core
-       current is low.
+     - The SAR parks the amplifier output at a replica of VG (``park``) for a cycle before SW_HOLD closes; the
+       amplifier's whole bias comes from ``bg_bias``, which does not depend on VG; ``bg_startup`` stays armed
+       whenever the core current is low.
      - Rows ``cal_close_vref`` and ``cal_close_current`` (both last-decision signs, at tt), ``vref_corners``,
        ``settle``.
    * - DR-3
@@ -48,9 +50,8 @@ its severity, what the design does about it, and the run that covers it. Rows an
      - The DAC step is PTAT, so a part calibrated cold and heated drifts by up to 19 mV at VREF. The tc bench holds
        trim 16 and cannot see it.
      - serious
-     - Not built yet. The rule (a temperature-flat input-referred LSB within ±10 %) stands in the DAC's
-       description, and the drift case is listed as ``calibration_drift`` in ``signoff/pending``.
-     - None yet (listed).
+     - The unit current is now flat (see RV-2).
+     - Rows ``trim_step_flatness``, ``caldrift_tc`` and ``caldrift_err``.
    * - DR-6
      - The offset gain is R2/R1 + 1/ln 8, not 1 + R2/R1, and the residual of a sample differs from the
        mismatch-free one by up to one LSB.
@@ -75,7 +76,7 @@ its severity, what the design does about it, and the run that covers it. Rows an
    * - DR-10
      - SW_HOLD in series in the loop, if small, puts a pole near the unity-gain frequency at ss_cold.
      - minor
-     - PMOS switch sized for at most 3 kOhm at ss_cold.
+     - VG sits at 0.30 to 0.81 V, so SW_HOLD is two series NMOS, 0.7 to 2.6 kOhm at each corner's VG.
      - Row ``phase_margin`` at ss_cold.
    * - DR-11
      - 40 transients of 180 us for the mismatch set cost 40 to 200 CPU minutes.
@@ -92,8 +93,8 @@ its severity, what the design does about it, and the run that covers it. Rows an
      - The DAC has only a PTAT bias, so the LSB grows with temperature. A 2 sigma offset calibrated at -40 C and
        heated to 125 C leaves about 17 mV at VREF, and the tc bench at trim 16 cannot see it.
      - serious
-     - Not built yet (as DR-5): a flat-current bias that does not load VREF, on its own port of ``cal_dac``.
-     - ``calibration_drift`` in ``signoff/pending``.
+     - As DR-5 and RV-2: a flat reference on its own port of ``cal_dac`` (``vflat``), which loads nothing.
+     - Rows ``trim_step_flatness``, ``caldrift_tc`` and ``caldrift_err``.
    * - R2-3
      - The preamplifier settles in about a microsecond, not tens of ns, so two cycles a bit leave memory of the
        previous trial and misread reversals of up to 1.4 LSB.
@@ -105,9 +106,88 @@ its severity, what the design does about it, and the run that covers it. Rows an
        both switches. A search ending with the output at VDD drops VG to VDD within 40 ns on close, and so does a
        reset during the search.
      - serious
-     - Separate ``tie`` and ``hold`` controls and a ``park`` input that holds the amplifier output low. Close
-       asserts park, drops tie and ccoff, closes SW_HOLD a cycle later and releases park a cycle after that. Reset
-       takes every output to its reset value at once, and the reset value of park is asserted.
+     - Separate ``tie`` and ``hold`` controls and a ``park`` input that holds the amplifier output at the replica
+       of VG. Close asserts park and drops tie, then a cycle later drops ccoff, closes SW_HOLD and releases park on
+       one edge. Reset takes every output to its reset value at once, and the reset value of park is asserted.
      - Rows ``cal_close_vref`` and ``cal_close_current`` (+15.5 LSB ends at the top rail) at tt; rows
        ``reset_search_vref_min`` and ``reset_search_residual`` (reset while the first trial holds the output at
        the top rail) at every corner.
+   * - RV-1
+     - At ff with slow passives, -40 C and 1.98 V the closed loop oscillates from its first closure (VREF 0.94 to
+       1.16 V at about 2.2 MHz) and VALID rises with VREF near 1.0 V. The loop bench shows 80 degrees there.
+     - serious
+     - The start-up's trip reference (a strong-inversion PMOS) exceeded the sensed core current at that corner, so
+       the kick and the loop formed a relaxation oscillator. The sense mirror now has 6x gain and doubles once the
+       core runs (hysteresis), the kick is weak (W 1 L 20), and the amplifier's bias comes from ``bg_bias``, not VG.
+     - Fifth corner ``ff_cold`` in the lock, so every row runs there; the power-up transient (rows
+       ``vref_corners``, ``settle``, ``valid_error``) at every corner and at the crossings (``make crossings``).
+   * - RV-2
+     - The trim step was 0.222, 0.250 and 0.286 mV at -40, 27 and 125 C. A 3 mV offset calibrated at 27 C drifts
+       3 to 5 mV at VREF, and 11 mV when calibrated at -40 C. The DAC covered only ±3.1 mV at ss_cold and moved
+       VREF with the supply at large codes.
+     - serious
+     - The unit current is a flat reference (VBE plus the bias cell's PTAT current across a resistor, ``vflat``)
+       turned into a current by an OTA and a resistor of the bias cell's type, against a pair whose tail is PTAT.
+       Units and their diode share one geometry; the steering switches are cascodes on a fixed rail. The step is
+       0.28 to 0.30 mV, flat within ±2.1 %, with a span of ±4.2 mV or more.
+     - Rows ``trim_step_flatness`` and ``trim_span`` (trimstep bench), ``caldrift_tc`` and ``caldrift_err``
+       (caldrift bench), at every corner.
+   * - RV-3
+     - park pulled the amplifier output to vss, so VREF was 1.57 to 1.89 V and the supply current 37 to 105 uA
+       while rst_n was low, and VREF swung from 1.79 to 1.03 V at close.
+     - serious
+     - park now connects the output to ``vpark``, four of the core's mirror units as diodes fed by the bias cell, so
+       VG sits near its working value in reset. The second stage is cut and d1 is tied to d2 while parked. At close
+       the output is parked for one cycle, then Cc, SW_HOLD and park change on one edge.
+     - Rows ``reset_hold_vref_max`` and ``reset_hold_current`` (rsthold bench), ``reset_search_vref_min``, at every
+       corner.
+   * - RV-4
+     - At VALID VREF was still 2.3 mV below its final value, recovering from VG = 0 through the filtered Pamp gate.
+     - serious
+     - The amplifier's bias no longer comes from VG, so there is no slow filter to recover, and VALID rises 24
+       cycles after close.
+     - Row ``valid_error`` at every corner.
+   * - RV-5
+     - With ±12 steps planted the residual reached 1.04 to 1.24 steps at two crossings. A fixed calibration unit
+       corrected the shift between calibration (output near VDD/2) and closed loop (output at VG) only near tt.
+     - serious
+     - The shift was (VDD/2 - VG) over the amplifier's gain, and the second stage's gain was about 50. Both
+       second-stage devices are now cascoded, so the gain stays above 20000 over that range and the shift is at
+       most 0.14 LSB. The calibration unit is kept as a half step that turns truncation into rounding. The wait
+       phase is 24 cycles. The DAC reference no longer follows VREF, which carried the uncorrected offset into
+       the search.
+     - Rows ``cal_offset_residual`` (±0.5 and ±15.5 steps) and ``cal_offset_corners`` (±12) at every corner; the
+       crossings.
+   * - RV-6
+     - Line was run at trim 16 only. At code 31 it was 2.28 mV at ff_hot.
+     - moderate
+     - Cascoded DAC switches on a fixed rail, and a cascoded bias cell so the unit current does not follow the
+       supply.
+     - Row ``line_codes`` (codes 0 and 31, -40 and 125 C) at every corner.
+   * - RV-7
+     - VREF noise was 259 uV rms to 100 kHz and no bench measured it.
+     - moderate
+     - A 30 pF MIM capacitor on VREF (``bg_filter``), against VREF's 185 kOhm. Its slow charge at power-up is
+       covered by the 24-cycle wait and run phases.
+     - Noise bench: spot noise at 1 kHz, 0.1 to 10 Hz and 10 Hz to 1 MHz; stretch row ``noise_wideband``.
+   * - RV-8
+     - VREF is P3's drain (185 kOhm); 100 nA of DC load moves it by 18.5 mV.
+     - moderate
+     - Stated at the vref port: VREF drives gates only; a load needs the buffered output of later work.
+     - Load bench (``load_100na_mv``, ``rout_kohm``), in the README's port table.
+   * - RV-9
+     - A clock that stops mid-search leaves the comparator and divider on (46 to 53 uA) with the loop open.
+     - minor
+     - Stated at the clk port: the clock must run until VALID.
+     - README port table.
+   * - RV-10
+     - rst_n released while VDD still ramps calibrates at 0.9 to 1.0 V and raises VALID there.
+     - minor
+     - Stated at the rst_n port: rst_n stays low until VDD is within 1.62 to 1.98 V.
+     - README port table.
+   * - RV-11
+     - Eight of ten schematics were typed by Python generators, and none had a single wire.
+     - style
+     - The generators are gone. Every leaf is an xschem schematic with devices placed as the circuit is drawn,
+       wires along the signal path and a size reason beside each device; the .sch files are the source.
+     - ``make netlists``.

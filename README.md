@@ -9,33 +9,42 @@ and Q3 through R2, so VREF = VBE3 + (R2/R1)·ln 8·VT. During calibration the lo
 gates, both amplifier inputs are tied to Q1's emitter, the Miller capacitor is switched out, and a StrongARM
 comparator reads the amplifier output against VDD/2 while the SAR sets a current DAC in the first stage.
 
+Everything that must not depend on VG comes from `bg_bias`, a weak-inversion delta-VGS cell: the amplifier's bias,
+the park replica of VG that holds the loop during reset and at close, and the flat voltage from which the DAC makes
+its unit current. The trim step is therefore the same from -40 to 125 C, and a part calibrated cold keeps its offset
+nulled when hot.
+
 ![Power-up at tt: VREF, VALID and the trim code](doc/powerup_tt.png)
 
 ## Block diagram
 
 ```
  VDD ──┬──────────┬───────────────────────────────┬──────────────────────┐
-   [bg_startup]  [bg_mirror: P1  P2  P3  Pamp]     [cal_comp + cal_div, off after calibration]
+   [bg_startup]  [bg_mirror: P1  P2  P3  Psense]   [cal_comp + cal_div, off after calibration]
        │ pulls VG  │ VG (12.5 pF of gates holds it)                    ▲ cmp
-       └──────────►│    a│      b│      vref──R2──Q3    2 pF         │
+       └──────────►│    a│      b│      vref──R2──Q3   30 pF [bg_filter]
                    │     Q1     R1──Q2 (x8)                           │
                    │     │       │                                    │ amp_out against VDD/2
       ┌─SW_HOLD────┴── amp_out   │    + input = b, - input = a        │
    [bg_amp: amp_pair + amp_stage, Cc switched out in calibration] ◄─ SW_SEL / SW_TIE
-       ▲ trim[4:0], cal          ▲ ccoff, park           ▲ comp_en, comp_clk
-   [cal_dac] ◄──────── [cal_sar.sv, through sky130_fd_sc_hd__buf_2 cells] ◄── CLK 1 MHz, RST_N
-                                   └──► VALID
+       ▲ trim[4:0], cal     ▲ iamp, vpark          ▲ ccoff, park       ▲ comp_en, comp_clk
+   [cal_dac] ◄── vflat ── [bg_bias: delta-VGS cell, park replica, flat reference]
+       ▲
+   [cal_sar.sv, through sky130_fd_sc_hd__buf_2 cells] ◄── CLK 1 MHz, RST_N
+       └──► VALID
 ```
 
 | block | file | contents |
 |---|---|---|
-| `bg_qarray` | `xschem/bg_qarray.sch` | pnp_05v5_W3p40L3p40: Q1, Q2 as 8 instances, Q3, 6 dummies |
-| `bg_rarray` | `xschem/bg_rarray.sch` | res_high_po units W 2 L 27: R1 of 4 units (216 um²), R2 of 39, 2 dummies at each end |
-| `bg_mirror` | `xschem/bg_mirror.sch` | P1, P2, P3, Pamp of 4 x pfet W 7.5 L 18.5 each; drain resistors on P1 and P2; low-pass on Pamp's gate |
-| `bg_startup` | `xschem/bg_startup.sch` | pulls VG down whenever the sensed core current is below about a quarter |
-| `amp_pair` | `xschem/amp_pair.sch` | nfet_01v8_lvt pair, 80 um² a side in two halves |
-| `amp_stage` | `xschem/amp_stage.sch` | mirror load, tail, second stage, switched Miller Cc and Rz, park, keep-alive bias |
-| `cal_dac` | `xschem/cal_dac.sch` | 5-bit binary current DAC into the first stage, 0.25 mV a code at tt, plus one unit during the search |
+| `bg_qarray` | `xschem/bg_qarray.sch`, `layout/core.tcl` | pnp_05v5_W3p40L3p40: Q1, Q3 at the centre, Q2's eight units around them, a ring of 20 dummies; drawn |
+| `bg_rarray` | `xschem/bg_rarray.sch`, `layout/core.tcl` | res_high_po units W 2 L 27: R1 of 4 units spread through R2's 39, 2 dummies at each end; drawn |
+| `bg_mirror` | `xschem/bg_mirror.sch` | P1, P2, P3 of 4 x pfet W 7.5 L 18.5 each; drain resistors on P1 and P2; Psense, an eighth of a branch |
+| `bg_filter` | `xschem/bg_filter.sch` | a 30 pF MIM capacitor on VREF |
+| `bg_startup` | `xschem/bg_startup.sch` | pulls VG down while the sensed core current is below 4 to 15 % of its running value (by corner), with hysteresis |
+| `bg_bias` | `xschem/bg_bias.sch` | cascoded delta-VGS cell (n·VT·ln 8 across Rp), the park replica `vpark` (four mirror units as diodes), the flat reference `vflat` (VBE plus the cell's PTAT current across Rfl) |
+| `amp_pair` | `xschem/amp_pair.sch`, `layout/core.tcl` | nfet_01v8_lvt pair, 80 um² a side in two halves, common centroid with dummies; drawn |
+| `amp_stage` | `xschem/amp_stage.sch` | mirror load, tail, cascoded second stage, switched Miller Cc and Rz, park to `vpark`, output divider during the search |
+| `cal_dac` | `xschem/cal_dac.sch` | OTA forcing `vflat` across RX, 64-unit diode, 5-bit binary unit DAC into the first stage (about 0.29 mV a code), cascode switches, a half step during the search |
 | `cal_comp` | `xschem/cal_comp.sch` | preamplifier, StrongARM latch and set-reset latch, power-gated |
 | `cal_div` | `xschem/cal_div.sch` | res_high_po divider to VDD/2, switched off |
 | `cal_switch` | `xschem/cal_switch.sch` | SW_SEL and SW_TIE (lvt transmission gates), SW_HOLD (series NMOS) |
@@ -44,68 +53,100 @@ comparator reads the amplifier output against VDD/2 while the SAR sets a current
 | `bandgap_top` | `spice/bandgap_top.spice` | `bandgap_analog` with the SAR (d_cosim in simulation) |
 | `cal_sar` | `rtl/cal_sar.sv` | the SAR state machine: wait, hold, search, close, run |
 
-Some schematics are typed out by the scripts in `xschem/gen/`, and say so; `bg_startup.sch` and `cal_div.sch` are
-hand-written.
+Every leaf is an xschem schematic with its devices placed as the circuit is drawn, joined by wires, and the reason
+for each size beside the device. The .sch files are the source; `make netlists` writes build/xschem/CELL.spice.
 
 ### Ports of `bandgap_top`
 
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| vref | output | the reference, up to 2 pF of load |
-| clk | input | 1 MHz; may stop once VALID is high |
-| rst_n | input | low holds the amplifier output low and restarts calibration on release |
-| valid | output | high 16 cycles after the loop is closed |
+| vref | output | the reference; it drives gates only. Its output resistance is 168 to 215 kOhm (100 nA of DC load moves it by 17 to 22 mV), and a 30 pF filter capacitor sits inside. Up to 2 pF of external load |
+| clk | input | 1 MHz. It must run until VALID is high and may stop after that. A clock that stops during the search leaves the comparator and divider on (about 50 uA) with the loop open |
+| rst_n | input | low parks the amplifier output at the replica of VG and restarts calibration on release. It must stay low until VDD is within 1.62 to 1.98 V (a power-on reset's release); released during the ramp, the part calibrates at the wrong supply |
+| valid | output | high 24 cycles after the loop is closed |
 | trim[4:0] | output | the code that calibration found (16 is no correction) |
 
 ### Calibration sequence
 
 | phase | cycles | what happens |
 |---|---|---|
-| reset | while rst_n is low | park holds the amplifier output and VG low, so the core runs at full current |
-| wait | 16 | park released after 2 cycles; the loop settles at trim 16 |
+| reset | while rst_n is low | park holds the amplifier output, and through SW_HOLD VG, at `vpark`; the second stage is cut and d1 is tied to d2 |
+| wait | 24 | park released after 2 cycles; the loop and VREF's filter settle at trim 16 |
 | hold | 2 | SW_HOLD opens, then SW_TIE ties the + input to a, Cc goes out, the comparator and divider go on |
 | search | 20 | 4 cycles a bit, MSB first: trial code, two cycles of settling, strobe; a high comparator keeps the bit |
-| close | 3 | park on with SW_TIE, Cc and comparator released, then SW_HOLD closes, then park off |
-| run | | VALID rises 16 cycles later; the code is held in flops |
+| close | 2 | park on with SW_TIE and the comparator released; a cycle later Cc, SW_HOLD and park change on one edge |
+| run | | VALID rises 24 cycles later; the code is held in flops |
 
-With rst_n released at 12 us, VALID rises at 67 us.
+With rst_n released at 12 us, VALID rises at 83 us.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), with estimated wire loads and MOS junction areas,
-from `signoff run signoff/bandgap.toml` on this tree (SIGNOFF OPEN, spec 14 of 20 items passed, the six open ones
-being the parts not built yet). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and
-ff_hot (1.98 V, 125 C).
+The figures below come from `signoff run signoff/bandgap.toml` on this tree, every corner, with the three drawn core
+leaves (`bg_qarray`, `bg_rarray`, `amp_pair`) simulated from their extracted layouts (Magic, capacitance only) and
+every other block from its schematic with estimated wire loads. Signoff reports them as "on the schematic" because
+not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot
+(1.98 V, 125 C) and ff_cold (ff with slow passives, 1.98 V, -40 C).
 
-| row | limit | result | corner of the worst | status |
+| row | limit | result | worst corner | status |
 |---|---|---|---|---|
-| VREF at 27 C, typical (startup bench) | 1.17 to 1.27 V | 1.238 V | tt | met |
-| VREF at every corner (startup bench) | 1.17 to 1.27 V | 1.2344 to 1.238 V | ss_cold | met |
-| box TC, -40 to 125 C (tc bench, trim 16) | ≤ 80 ppm/C | 26.5 to 29.4 ppm/C | ff_hot | met, on the schematic, not the extracted core |
-| TC at typical (stretch) | ≤ 40 ppm/C | 27.2 ppm/C | tt | met |
-| mismatch, 20 seeds, after calibration (mc bench) | ≤ 12 mV | 0.03 to 3.9 mV | tt sample 4 | met |
-| mismatch before calibration, printed beside | none | -14.5 to +13.8 mV | tt | printed |
-| line, 1.62 to 1.98 V at -40 and 125 C (line bench) | ≤ 3 mV | 0.10 to 0.67 mV | ff_hot, 125 C | met |
-| loop phase margin, 2 pF on VREF (loop bench) | ≥ 50° | 66 to 96° | ff_hot | met |
-| settling from a 10 us ramp (startup bench) | ≤ 100 us | 67.0 us | every corner | met |
-| supply current, clock stopped (startup bench) | ≤ 32 uA | 19.9 uA | tt | met |
-| PSRR at 10 kHz (stretch) | ≥ 55 dB | 49.9 to 52.3 dB | ss_hot | **unmet** |
+| VREF at 27 C, typical (startup) | 1.17 to 1.27 V | 1.2382 V | tt | met |
+| VREF at every corner (startup) | 1.17 to 1.27 V | 1.2331 to 1.2382 V | ff_cold | met |
+| box TC, -40 to 125 C, trim 16 (tc) | ≤ 80 ppm/C | 22.7 to 25.2 ppm/C | ff_cold | met |
+| TC at typical, stretch (tc) | ≤ 40 ppm/C | 22.8 ppm/C | tt | met |
+| mismatch, 20 seeds, after calibration (mc) | ≤ 12 mV | 0.04 to 8.17 mV | tt sample 11 | met |
+| mismatch before calibration, printed beside (mc) | none | -22.7 to +22.0 mV | tt | printed |
+| line, 1.62 to 1.98 V at -40 and 125 C (line) | ≤ 3 mV | 0.03 to 0.67 mV | ss, -40 C | met |
+| loop phase margin, 2 pF on VREF (loop) | ≥ 50° | 64.5 to 88.4° | ff_hot | met |
+| settling from a 10 us ramp (startup) | ≤ 100 us | 83.0 us | every corner | met |
+| supply current, clock stopped (startup) | ≤ 32 uA | 23.8 uA | tt | met |
+| PSRR at 10 kHz, stretch (psrr) | ≥ 55 dB | 49.8 to 60.0 dB | ss_cold | **unmet** at ss_cold and ff_cold |
 | model against extracted transistors | ≤ 2 mV | not built | | **open** |
 | SAR bench, reset test, OpenROAD flow | | not built | | **open** |
 
-Rows of our own, for the design review's findings:
+Rows of our own, for the design review's findings (every corner):
 
-| row (bench) | limit | result | corners |
+| row (bench) | limit | result | worst corner |
 |---|---|---|---|
-| `cal_offset_residual` (caloffset, -15.5, -0.5, +0.5, +15.5 LSB planted) | ≤ 1 LSB | 0.08 to 0.28 LSB | tt |
-| `cal_close_vref` (caloffset, same offsets) | 1.17 to 1.27 V | 1.2387 to 1.2396 V | tt |
-| `cal_close_current` (caloffset, same offsets) | ≥ 5 uA | 19.97 to 20.01 uA | tt |
-| `cal_offset_corners` (caloffset, ±12 LSB, 3 mV) | ≤ 1 LSB | 0.24 to 0.89 LSB | every corner |
-| `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 0.92 to 1.11 V | every corner |
-| `reset_search_residual` (rstsearch) | ≤ 1 LSB | 0.27 to 0.78 LSB | every corner |
+| `cal_offset_residual` (caloffset, -15.5, -0.5, +0.5, +15.5 LSB planted) | ≤ 1 LSB | 0.01 to 0.51 LSB | ss_hot |
+| `cal_offset_corners` (caloffset, ±12 LSB) | ≤ 1 LSB | 0.005 to 0.48 LSB | ff_hot |
+| `cal_close_vref` (caloffset) | 1.17 to 1.27 V | 1.2328 to 1.2402 V | |
+| `cal_close_current` (caloffset) | ≥ 5 uA | 17.4 to 33.9 uA | ss_cold |
+| `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 1.151 to 1.193 V | ss_cold |
+| `reset_search_residual` (rstsearch) | ≤ 1 LSB | 0.005 to 0.28 LSB | tt |
+| `reset_hold_vref_max` (rsthold, 20 us of held reset after VALID) | ≤ 1.30 V | 1.248 to 1.257 V | ss_hot |
+| `reset_hold_current` (rsthold) | ≤ 32 uA | 12.6 to 27.8 uA | ff_hot |
+| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.03 to 0.08 mV | ss_hot |
+| `line_codes` (line at codes 0 and 31, -40 and 125 C) | ≤ 3 mV | 0.14 to 1.58 mV | ss, -40 C, code 31 |
+| `trim_step_flatness` (trimstep, -40 to 125 C) | ≤ 4 % | 0.64 to 2.06 % | ff_hot |
+| `trim_span` (trimstep, smaller side about code 16) | ≥ 3.9 mV | 4.17 to 4.54 mV | ff_cold |
+| `caldrift_tc` (caldrift, ±12 steps, calibrated at -40 or 125 C, held) | ≤ 80 ppm/C | 24.4 to 29.0 ppm/C | ff_cold |
+| `caldrift_err` (caldrift, against the offset-free part) | ≤ 3 mV | 0.41 to 1.34 mV | ff_hot |
+| `noise_wideband`, stretch (noise, 10 Hz to 1 MHz) | ≤ 200 uV rms | 152 to 193 uV rms | ff_hot |
+
+The noise bench also prints 1.25 to 1.54 uV/√Hz at 1 kHz and 75 to 100 uV rms from 0.1 to 10 Hz, all from `.noise`
+in closed loop. The trim step is 0.29 mV at tt (0.28 to 0.30 mV over the corners), so 15.5 steps cover ±3.9 mV with
+the amplifier's own offset (within ±0.3 mV) to spare.
 
 Whatever is not met or not built is listed in `signoff/pending`, which CI prints first.
+
+### The drawn core
+
+`layout/core.tcl` draws the three matched leaves in Magic; `make layout` writes build/layout/CELL.gds.
+`signoff run signoff/core_layout.toml` checks them alone: zero DRC errors (KLayout and Magic), an LVS match, and one
+row on each block, with a planted layout fault that the pnp row catches.
+
+![The drawn core: bg_rarray, bg_qarray and amp_pair](doc/core_layout.png)
+
+| row (bench) | limit | result |
+|---|---|---|
+| `qarray_dvbe` (Q2's eight against Q1 at equal PTAT currents, against VT ln 8) | ≤ 3 % | 1.16 to 1.69 % over the corners |
+| `rarray_ratio` (R2/R1 against 39/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
+| `pair_offset` (20 mismatch samples at tt) | ≤ 3 mV | 0.10 to 1.88 mV |
+
+### Runs outside CI
+
+CROSSINGS_AND_MC100
 
 ### Resistor ratio
 
@@ -126,22 +167,22 @@ python3 -m bgratio slope build/char/pnp_vbe.txt --at 42.5 --n 8
 ## Set-up
 
 The machine needs the SKY130 kit under `PDK_ROOT`, ngspice with d_cosim and Icarus's libvvp, xschem, Icarus
-Verilog, Python 3 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
-`signoff run` is a sign-off; while items stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
+Verilog, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off; while items stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
-Main job, building the netlists, the compiled SAR and the bench copies:
+Main job, building the netlists, the compiled SAR, the bench copies and the core layout:
 
 ```
 make
 ```
 
-Tests, the calculator's pytest cases and `signoff run` on every configuration in `signoff/`:
+Tests, the calculator's and the command benches' pytest cases and `signoff run` on every configuration in
+`signoff/`:
 
 ```
 make test
 ```
 
 `make sim BENCH=startup CORNER=tt` runs one bench at one corner, and `make demo` plots a power-up at tt into
-`build/demo/powerup.png` (it needs matplotlib: `pip install ".[plot]"`). `.ci/run` installs what CI needs and runs
-`make test`. The whole of it took 180 s on a clean clone with an empty HOME, on this 8-core machine
-(`signoff run` 167 s of it), inside the 30-minute aim.
+`build/demo/powerup.png` (it needs matplotlib: `pip install ".[plot]"`). `make crossings` and `make mc100` run the
+studies above. `.ci/run` installs what CI needs and runs `make test`. CI_TIME
