@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 
 // Nulls the offset of the bandgap error amplifier at every power-up.
-// After reset the loop runs uncalibrated for 24 cycles, then SW_HOLD opens, both amplifier inputs are
-// tied together and a 5-bit binary search sets trim from the comparator (4 cycles a bit, MSB first).
+// After reset the loop runs uncalibrated for 16 cycles, then SW_HOLD opens, both amplifier inputs are
+// tied together and a 5-bit binary search sets trim from the comparator (8 cycles a bit, MSB first,
+// with the first stage equalized for the first cycle of each trial).
 // The output is then parked at the replica of VG for a cycle, the loop is closed, and valid rises
-// 24 cycles later.
+// 16 cycles later.
 module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,7 +17,8 @@ module cal_sar (
     output logic       park,
     output logic       comp_en,
     output logic       comp_clk,
-    output logic       valid
+    output logic       valid,
+    output logic       eq
 );
 
     typedef enum logic [2:0] {
@@ -28,8 +30,10 @@ module cal_sar (
     } state_t;
 
     localparam logic [4:0] TRIM_MID    = 5'd16;
-    localparam logic [4:0] WAIT_LAST   = 5'd23;
-    localparam logic [4:0] RUN_LAST    = 5'd23;
+    localparam logic [4:0] WAIT_LAST   = 5'd15;
+    localparam logic [4:0] RUN_LAST    = 5'd15;
+    localparam logic [4:0] STROBE      = 5'd6;
+    localparam logic [4:0] DECIDE      = 5'd7;
 
     state_t     state;
     logic [4:0] count;
@@ -50,6 +54,7 @@ module cal_sar (
             comp_en   <= 1'b0;
             comp_clk  <= 1'b0;
             valid     <= 1'b0;
+            eq        <= 1'b0;
         end else begin
             case (state)
 
@@ -77,21 +82,26 @@ module cal_sar (
                         count     <= '0;
                         bit_index <= 3'd4;
                         trim      <= TRIM_MID;
+                        eq        <= 1'b1;
                     end
                 end
 
-                // one bit: trial code, two settling cycles, one strobe cycle
+                // One bit: trial code with eq, six settling cycles, one strobe cycle. The first stage's
+                // output settles with a time constant of about 2 us at ss, -40 C.
                 SEARCH: begin
                     count <= count + 5'd1;
-                    if (count == 5'd2)
+                    if (count == 5'd0)
+                        eq <= 1'b0;
+                    if (count == STROBE)
                         comp_clk <= 1'b1;
-                    if (count == 5'd3) begin
+                    if (count == DECIDE) begin
                         comp_clk        <= 1'b0;
                         count           <= '0;
                         trim[bit_index] <= cmp;
                         if (bit_index != 3'd0) begin
                             trim[bit_index - 3'd1] <= 1'b1;
                             bit_index              <= bit_index - 3'd1;
+                            eq                     <= 1'b1;
                         end else begin
                             state   <= CLOSE;
                             park    <= 1'b1;

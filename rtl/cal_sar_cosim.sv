@@ -2,11 +2,11 @@
 
 // One input and one output vector for d_cosim, which may reorder separate ports.
 // d_cosim hands the first node of a bracket list to the leftmost bit, so the ranges ascend and
-// the nodes are listed in index order: [clk rst_n cmp] and [trim0 .. trim4 hold tie cc_off park comp_en comp_clk valid].
+// the nodes are listed in index order: [clk rst_n cmp] and [trim0 .. trim4 hold tie cc_off park comp_en comp_clk valid eq].
 /* verilator lint_off ASCRANGE */
 module cal_sar_cosim (
     input  logic [0:2]  din,
-    output logic [0:11] dout
+    output logic [0:12] dout
 );
 
     cal_sar sar (
@@ -20,7 +20,8 @@ module cal_sar_cosim (
         .park     (dout[8]),
         .comp_en  (dout[9]),
         .comp_clk (dout[10]),
-        .valid    (dout[11])
+        .valid    (dout[11]),
+        .eq       (dout[12])
     );
 
 endmodule

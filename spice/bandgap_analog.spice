@@ -2,7 +2,7 @@
 * amp_out and amp_sw are one net in bandgap_top; benches break the loop between them
 
 .subckt bandgap_analog vdd vss vref amp_out amp_sw cmp
-+ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 hold_in tie_in ccoff_in park_in compen_in compclk_in
++ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 hold_in tie_in ccoff_in park_in compen_in compclk_in eq_in
 + trim0 trim1 trim2 trim3 trim4
 
 * core, start-up and the bias that does not come from VG
@@ -11,7 +11,7 @@ xstart vdd vss vg isense bg_startup
 xbias vdd vss iamp ivi icas vpark vflat bg_bias
 
 * error amplifier and trim DAC
-xamp vdd vss inp_amp a amp_out iamp dacp dacn ccoff park vpark bg_amp
+xamp vdd vss inp_amp a amp_out iamp dacp dacn ccoff park vpark eq bg_amp
 xdac vdd vss vflat ivi icas trim0 trim1 trim2 trim3 trim4 dacp dacn ccoff cal_dac
 
 * calibration switches, divider and comparator
@@ -31,6 +31,7 @@ xbcc ccoff_in vss vss vdd vdd ccoff sky130_fd_sc_hd__buf_2
 xbpark park_in vss vss vdd vdd park sky130_fd_sc_hd__buf_2
 xben compen_in vss vss vdd vdd compen sky130_fd_sc_hd__buf_2
 xbclk compclk_in vss vss vdd vdd compclk sky130_fd_sc_hd__buf_2
+xbeq eq_in vss vss vdd vdd eq sky130_fd_sc_hd__buf_2
 
 * wire estimates on the long nets
 cw_vg vg vss 30f

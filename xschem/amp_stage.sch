@@ -16,8 +16,8 @@ T {weak inversion, so gm stays flat with the PTAT tail} -150 250 0 0 0.2 0.2 {}
 T {MS: W 4 L 0.15, cuts the second stage in park} 960 -510 0 0 0.2 0.2 {}
 T {MP2: W 4.5 L 2. W puts d1 near d2 at the} 960 -440 0 0 0.2 0.2 {}
 T {closed-loop point (systematic offset within 0.3 mV).} 960 -415 0 0 0.2 0.2 {}
-T {MPC: W 10 L 0.5 output cascode. With it the gain stays above 20000} 960 -390 0 0 0.2 0.2 {}
-T {from VG to VDD/2, so the search at VDD/2 reads the closed-loop offset.} 960 -365 0 0 0.2 0.2 {}
+T {MPC: W 10 L 0.5 output cascode. With MSK it leaves 14 to 34 uV between} 960 -390 0 0 0.2 0.2 {}
+T {the search at VDD/2 and the closed loop at VG (at most 0.14 LSB).} 960 -365 0 0 0.2 0.2 {}
 T {MSK: W 10 L 0.5 sink cascode. Its gate mskg is vcn} 960 -60 0 0 0.2 0.2 {}
 T {while running and vss in park (MTG, MSKD).} 960 -35 0 0 0.2 0.2 {}
 T {MN: W 26 L 6, a second-stage sink of about 4.9 uA} 1010 40 0 0 0.2 0.2 {}
@@ -414,3 +414,55 @@ C {lab_pin.sym} 630 360 0 0 {name=l77 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 630 480 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 360 0 0 {name=l79 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 760 480 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {MEQ2N, MEQ2P: d1 to d2 for the first cycle of each trial (eq),} 860 720 0 0 0.2 0.2 {}
+T {so every decision starts from balance. Without it d1, slow at ss_cold,} 860 745 0 0 0.2 0.2 {}
+T {kept the last trial's rail and a mismatch sample missed a bit.} 860 770 0 0 0.2 0.2 {}
+T {MEQIP, MEQI: eq inverter} 760 720 0 1 0.2 0.2 {}
+C {ipin.sym} 810 570 0 0 {name=p13 lab=eq}
+C {sky130_fd_pr/pfet_01v8.sym} 900 510 0 0 {name=MEQIP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 900 630 0 0 {name=MEQI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 510 0 0 {name=MEQ2N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 640 0 0 {name=MEQ2P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 970 510 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 970 630 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 450 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 690 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 570 0 1 {name=l94 sig_type=std_logic lab=eqb}
+C {lab_pin.sym} 1100 460 0 1 {name=l95 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1100 560 0 1 {name=l96 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 1150 510 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 510 0 0 {name=l98 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 1100 590 0 1 {name=l99 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1100 690 0 1 {name=l100 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 1150 640 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 640 0 0 {name=l102 sig_type=std_logic lab=eqb}
+N 920 510 970 510 {}
+N 920 630 970 630 {}
+N 920 480 920 450 {}
+N 920 660 920 690 {}
+N 880 510 850 510 {}
+N 850 510 850 630 {}
+N 850 630 880 630 {}
+N 850 570 810 570 {}
+N 920 540 920 600 {}
+N 920 570 980 570 {}
+N 1100 480 1100 460 {}
+N 1100 540 1100 560 {}
+N 1100 510 1150 510 {}
+N 1060 510 1040 510 {}
+N 1100 610 1100 590 {}
+N 1100 670 1100 690 {}
+N 1100 640 1150 640 {}
+N 1060 640 1040 640 {}

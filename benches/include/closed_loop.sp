@@ -1,7 +1,7 @@
 * closed loop with the logic idle and trim held at code (16 is no correction)
 * the deck defines vdd (the supply node) and names amp_out / amp_sw for its own loop break
 .param code = 16
-xdut vdd 0 vref amp_out amp_sw cmp trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 lo lo lo lo lo lo
+xdut vdd 0 vref amp_out amp_sw cmp trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 lo lo lo lo lo lo lo
 + trim0 trim1 trim2 trim3 trim4 bandgap_analog
 vlo lo 0 0
 
