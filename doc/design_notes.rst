@@ -161,8 +161,9 @@ Bump at the release of park
 
 Slow VREF with the filter capacitor
    30 pF on VREF is charged by P3 alone, about 2 uA at cold, so VREF takes 15 to 20 us to come up and the search
-   started with VREF 4 % low. The wait phase and the run phase before VALID are now 24 cycles each. VALID rises at
-   83 us with VREF within 0.08 mV of final (row ``valid_error``).
+   started with VREF 4 % low. For a while the wait and run phases were 24 cycles each. Once the DAC took its
+   reference from ``vflat`` (below) and the search grew to 40 cycles, 16 cycles each were enough again: VALID
+   rises at 87 us with VREF within 0.31 mV of final (row ``valid_error``).
 
 Systematic offset eating the trim range
    With MP2 at W 6 the amplifier's own offset was -0.4 to -0.9 mV (d1 sat below d2), so a planted +15.5 LSB ran
@@ -196,22 +197,44 @@ Parameters in the command benches' decks
 Runs outside CI
 ---------------
 
-These runs use the circuit as committed, with the three drawn leaves extracted, and are repeated with the make
-targets named. Nothing in them gates CI.
+These runs use the circuit as committed (eight cycles a bit, eq), with the three drawn leaves extracted, and are
+repeated with the make targets named. Nothing in them gates CI.
 
 Crossings (``make crossings``, ``crossings/crossings.toml``)
    The startup, loop, line, trimstep, caloffset and rsthold benches ran at eight crossings that no locked corner
    covers: ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with typical passives at -40 C and 1.98 V, tt with
    slow passives at -40 C and 1.98 V, ss with fast passives at -40 C and at 125 C (1.62 V), and ff with slow
-   passives at 125 C and 1.98 V and at -40 C and 1.62 V. Every row was met: VREF 1.2324 to 1.2381 V, line at most
-   0.86 mV (1.81 mV at code 31), phase margin 63.1 degrees or more, settling 83.0 us, residual at most 0.63 LSB
-   (±0.5, ±12 and ±15.5 steps), VREF at most 1.2615 V through the held reset, VALID within 0.28 mV of final, trim
+   passives at 125 C and 1.98 V and at -40 C and 1.62 V. Every row was met: VREF 1.2318 to 1.2393 V, line at most
+   0.86 mV (1.81 mV at code 31), phase margin 63.1 degrees or more, settling 87.0 us, residual at most 0.67 LSB
+   (±0.5, ±12 and ±15.5 steps), VREF at most 1.2617 V through the held reset, VALID within 0.51 mV of final, trim
    step flat within 2.03 % with a span of 4.17 mV or more. The supply current row, which applies at typical
-   only, read 34.0 uA at ss with fast passives at 125 C (17.2 to 34.0 uA over the crossings).
+   only, read 33.2 uA at ff, 125 C, 1.62 V and 34.0 uA at ss with fast passives at 125 C (17.2 to 34.0 uA over
+   the crossings).
 
 Supply ramps (``make crossings``, ramp bench)
-   Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners: VALID 73 us after the
+   Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners: VALID 77 us after the
    ramp's end, VREF 1.2331 to 1.2382 V, the same codes and residuals as the 10 us ramp (at most 0.46 LSB), and
-   VREF at most 1.2573 V after the ramp. The first 1 ms run at ff_hot reported VALID during the ramp: its ratio
+   VREF at most 1.2577 V after the ramp. An earlier 1 ms run at ff_hot reported VALID during the ramp: its ratio
    measure (VALID over VDD) tripped while VDD was a few millivolts and leakage held VALID at a share of it. The
    bench now measures VALID against half the final supply.
+
+Mismatch on other seeds (``make mc100``)
+   100 samples at tt (seed 1001): after calibration 0.01 to 7.33 mV from the mismatch-free part (sigma 1.45 mV),
+   before it -22.7 to +25.4 mV, codes 6 to 24. 20 samples at ss_cold (seed 2001): 0.15 to 6.78 mV (sigma 2.11
+   mV). 20 samples at ff_cold (seed 3001): 0.39 to 5.16 mV (sigma 1.38 mV). The row of 12 mV applies at 27 C;
+   before the bit timing was lengthened the ss_cold set had one sample at 12.25 mV (see below).
+
+A missed bit at ss_cold under mismatch
+   In the first 20 mismatch samples at ss_cold (``make mc100``, seed 2001) one sample ended 12.25 mV from the
+   mismatch-free part. Its closed-loop offset asked for code 11, but the search returned code 7. At the code-8
+   trial the amplifier output was still rising through VDD/2 at the strobe: d1, whose time constant is about 2 us
+   at ss and -40 C (some 20 MOhm on 0.15 pF), still held the rail of the previous trial. Tying d1 to d2 for the
+   first cycle of each trial (``eq``) removed that memory but not the cure for small overdrives, because d1's
+   balance point sits 30 mV from d2 there. With two cycles of settling the sample still missed, with four it
+   missed, with six and with ten it found the right code (scratch runs of the same sample). Each bit now has the
+   equalizing cycle, six cycles of settling and the strobe.
+
+The mismatch bench's uncalibrated figure
+   The mc bench took VREF before the search as the uncalibrated value. With the filter capacitor VREF is still
+   charging then, so the figure mixed in the charging. The uncalibrated VREF now comes from a DC operating point
+   at code 16, for the sample and for the mismatch-free part alike.

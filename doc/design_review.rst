@@ -144,7 +144,7 @@ yet.
    * - RV-4
      - At VALID VREF was still 2.3 mV below its final value, recovering from VG = 0 through the filtered Pamp gate.
      - serious
-     - The amplifier's bias no longer comes from VG, so there is no slow filter to recover, and VALID rises 24
+     - The amplifier's bias no longer comes from VG, so there is no slow filter to recover, and VALID rises 16
        cycles after close.
      - Row ``valid_error`` at every corner.
    * - RV-5
@@ -152,10 +152,11 @@ yet.
        corrected the shift between calibration (output near VDD/2) and closed loop (output at VG) only near tt.
      - serious
      - The shift was (VDD/2 - VG) over the amplifier's gain, and the second stage's gain was about 50. Both
-       second-stage devices are now cascoded, so the gain stays above 20000 over that range and the shift is at
-       most 0.14 LSB. The calibration unit is kept as a half step that turns truncation into rounding. The wait
-       phase is 24 cycles. The DAC reference no longer follows VREF, which carried the uncorrected offset into
-       the search.
+       second-stage devices are now cascoded, so the input that moves the output from VG to VDD/2 fell from 90 to
+       130 uV to 14 to 34 uV (at most 0.14 LSB). The calibration unit is kept as a half step that turns
+       truncation into rounding. The DAC reference no longer follows VREF, which carried the uncorrected offset
+       into the search. Each bit now starts with d1 tied to d2 and gets six cycles to settle, because the first
+       stage's time constant is about 2 us at ss, -40 C, and a mismatch sample there missed a bit with two.
      - Rows ``cal_offset_residual`` (±0.5 and ±15.5 steps) and ``cal_offset_corners`` (±12) at every corner; the
        crossings.
    * - RV-6
@@ -167,8 +168,8 @@ yet.
    * - RV-7
      - VREF noise was 259 uV rms to 100 kHz and no bench measured it.
      - moderate
-     - A 30 pF MIM capacitor on VREF (``bg_filter``), against VREF's 185 kOhm. Its slow charge at power-up is
-       covered by the 24-cycle wait and run phases.
+     - A 30 pF MIM capacitor on VREF (``bg_filter``), against VREF's 185 kOhm. It takes 15 to 20 us to charge
+       at power-up, before the search ends, and the search no longer depends on VREF.
      - Noise bench: spot noise at 1 kHz, 0.1 to 10 Hz and 10 Hz to 1 MHz; stretch row ``noise_wideband``.
    * - RV-8
      - VREF is P3's drain (185 kOhm); 100 nA of DC load moves it by 18.5 mV.

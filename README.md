@@ -43,7 +43,7 @@ nulled when hot.
 | `bg_startup` | `xschem/bg_startup.sch` | pulls VG down while the sensed core current is below 4 to 15 % of its running value (by corner), with hysteresis |
 | `bg_bias` | `xschem/bg_bias.sch` | cascoded delta-VGS cell (n·VT·ln 8 across Rp), the park replica `vpark` (four mirror units as diodes), the flat reference `vflat` (VBE plus the cell's PTAT current across Rfl) |
 | `amp_pair` | `xschem/amp_pair.sch`, `layout/core.tcl` | nfet_01v8_lvt pair, 80 um² a side in two halves, common centroid with dummies; drawn |
-| `amp_stage` | `xschem/amp_stage.sch` | mirror load, tail, cascoded second stage, switched Miller Cc and Rz, park to `vpark`, output divider during the search |
+| `amp_stage` | `xschem/amp_stage.sch` | mirror load, tail, cascoded second stage, switched Miller Cc and Rz, park to `vpark`, d1 tied to d2 in park and at each trial (eq), output divider during the search |
 | `cal_dac` | `xschem/cal_dac.sch` | OTA forcing `vflat` across RX, 64-unit diode, 5-bit binary unit DAC into the first stage (about 0.29 mV a code), cascode switches, a half step during the search |
 | `cal_comp` | `xschem/cal_comp.sch` | preamplifier, StrongARM latch and set-reset latch, power-gated |
 | `cal_div` | `xschem/cal_div.sch` | res_high_po divider to VDD/2, switched off |
@@ -64,7 +64,7 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | vref | output | the reference; it drives gates only. Its output resistance is 168 to 215 kOhm (100 nA of DC load moves it by 17 to 22 mV), and a 30 pF filter capacitor sits inside. Up to 2 pF of external load |
 | clk | input | 1 MHz. It must run until VALID is high and may stop after that. A clock that stops during the search leaves the comparator and divider on (about 50 uA) with the loop open |
 | rst_n | input | low parks the amplifier output at the replica of VG and restarts calibration on release. It must stay low until VDD is within 1.62 to 1.98 V (a power-on reset's release); released during the ramp, the part calibrates at the wrong supply |
-| valid | output | high 24 cycles after the loop is closed |
+| valid | output | high 16 cycles after the loop is closed |
 | trim[4:0] | output | the code that calibration found (16 is no correction) |
 
 ### Calibration sequence
@@ -72,20 +72,20 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | phase | cycles | what happens |
 |---|---|---|
 | reset | while rst_n is low | park holds the amplifier output, and through SW_HOLD VG, at `vpark`; the second stage is cut and d1 is tied to d2 |
-| wait | 24 | park released after 2 cycles; the loop and VREF's filter settle at trim 16 |
+| wait | 16 | park released after 2 cycles; the loop settles at trim 16 |
 | hold | 2 | SW_HOLD opens, then SW_TIE ties the + input to a, Cc goes out, the comparator and divider go on |
-| search | 20 | 4 cycles a bit, MSB first: trial code, two cycles of settling, strobe; a high comparator keeps the bit |
+| search | 40 | 8 cycles a bit, MSB first: trial code with d1 tied to d2 (eq), six cycles of settling, strobe; a high comparator keeps the bit |
 | close | 2 | park on with SW_TIE and the comparator released; a cycle later Cc, SW_HOLD and park change on one edge |
-| run | | VALID rises 24 cycles later; the code is held in flops |
+| run | | VALID rises 16 cycles later; the code is held in flops |
 
-With rst_n released at 12 us, VALID rises at 83 us.
+With rst_n released at 12 us, VALID rises at 87 us.
 
 ## Results
 
 The figures below come from `signoff run signoff/bandgap.toml` on this tree, every corner, with the three drawn core
 leaves (`bg_qarray`, `bg_rarray`, `amp_pair`) simulated from their extracted layouts (Magic, capacitance only) and
-every other block from its schematic with estimated wire loads. Signoff reports them as "on the schematic" because
-not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot
+every other block from its schematic. The nets between blocks, which no layout draws yet, keep their estimated wire
+loads in `bandgap_analog`. Signoff reports the figures as "on the schematic" because not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot
 (1.98 V, 125 C) and ff_cold (ff with slow passives, 1.98 V, -40 C).
 
 | row | limit | result | worst corner | status |
@@ -146,7 +146,13 @@ row on each block, with a planted layout fault that the pnp row catches.
 
 ### Runs outside CI
 
-CROSSINGS_AND_MC100
+`make mc100` draws mismatch on seeds that CI does not use: 100 samples at tt give 0.01 to 7.33 mV after
+calibration (sigma 1.45 mV) and -22.7 to +25.4 mV before it, 20 at ss_cold give 0.15 to 6.78 mV, and 20 at ff_cold
+0.39 to 5.16 mV. `make crossings` runs the startup, loop, line, trimstep, caloffset and rsthold benches at eight
+crossings of process, passives, supply and temperature that no locked corner covers, and power-ups from 1 us and
+1 ms supply ramps at the five corners. Every row holds there. The supply current, a row at typical only, reaches
+34.0 uA at ss with fast passives at 125 C. The runs and their figures are in the design notes
+(`doc/design_notes.rst`, section "Runs outside CI").
 
 ### Resistor ratio
 
