@@ -10,7 +10,7 @@ RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 BENCH  ?= startup
 CORNER ?= tt
 
-.PHONY: all netlists logic benches layout ratio test pytest signoff sim demo crossings mc100 clean
+.PHONY: all netlists logic benches layout ratio flow test pytest signoff sim demo crossings mc100 clean
 
 all: netlists logic benches layout
 
@@ -60,6 +60,10 @@ build/char/ratio.txt: benches/char/pnp_vbe.sp src/bgratio/ratio.py
 	cd build/char && ngspice -b pnp_vbe.run.sp > pnp_vbe.log 2>&1 || { tail -20 pnp_vbe.log; exit 1; }
 	PYTHONPATH=src $(PYTHON) -m bgratio slope build/char/pnp_vbe.txt --at 42.5 --n 8 > $@
 	cat $@
+
+# the stock OpenROAD flow on cal_sar; everything it writes goes to build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 test: all ratio pytest signoff
 

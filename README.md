@@ -144,6 +144,26 @@ row on each block, with a planted layout fault that the pnp row catches.
 | `rarray_ratio` (R2/R1 against 39/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
 | `pair_offset` (20 mismatch samples at tt) | ≤ 3 mV | 0.10 to 1.88 mV |
 
+### Physical flow
+
+`make flow` runs the stock OpenROAD-flow-scripts (`/opt/orfs/flow`) on `cal_sar` for sky130hd, from Yosys
+synthesis to the routed GDS. Its two corners are the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+sky130_fd_sc_hd libraries, and `flow/cal_sar.sdc` sets the 1 MHz clock, the I/O budgets and a 5% derate, early
+and late. Everything the flow writes goes to build/flow, with the layout in
+build/flow/results/sky130hd/cal_sar/base/6_final.gds. `flow/run_flow.py` takes the DRC count after detailed
+routing from the flow's metrics and the worst slack at each corner from the flow's own final timing, and prints
+the figures that the `flow` bench judges.
+
+| row | limit | result | worst corner |
+|---|---|---|---|
+| `flow_violations` | 0 | 0 | |
+| `flow_setup` | ≥ 0 ns | 246.58 ns (248.30 ns at fast) | slow |
+| `flow_hold` | ≥ 0 ns | 0.188 ns (0.868 ns at slow) | fast |
+
+These come from `signoff sim signoff/bandgap.toml flow --corner tt` on this tree, which took about 100 s on one core.
+The setup figure is the output budget of `park`, which must settle within the first 250 ns of its cycle; the
+logic itself has 994 ns of slack from register to register.
+
 ### Runs outside CI
 
 `make mc100` draws mismatch on seeds that CI does not use: 100 samples at tt give 0.01 to 7.33 mV after
