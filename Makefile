@@ -42,6 +42,12 @@ build/sim/cal_sar.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s cal_sar_cosim -o $@ $(RTL)
 
+# the SAR's self-checking bench and reset test in Icarus, as signoff's logic bench runs them
+.PHONY: logic-bench
+
+logic-bench:
+	$(PYTHON) benches/logic.py
+
 # the caloffset bench's copy of the analog top level, with an offset source at the amplifier's + input
 benches: build/benches/bandgap_analog_vos.spice
 

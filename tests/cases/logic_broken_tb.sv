@@ -1,0 +1,4 @@
+// a bench with a syntax error
+module logic_broken_tb;
+    initial $display("failures = 0")
+endmodule

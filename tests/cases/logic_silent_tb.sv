@@ -1,0 +1,4 @@
+// a bench that ends without its count
+module logic_silent_tb;
+    initial $finish;
+endmodule

@@ -144,6 +144,32 @@ row on each block, with a planted layout fault that the pnp row catches.
 | `rarray_ratio` (R2/R1 against 39/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
 | `pair_offset` (20 mismatch samples at tt) | ≤ 3 mV | 0.10 to 1.88 mV |
 
+### Logic bench
+
+The SAR is checked in Icarus around the real-number model before it goes into the analog benches.
+`tb/cal_sar_tb.sv` runs cal_sar against `bandgap_model` with a 1 MHz clock and counts every failed check, and
+`tb/cal_sar_reset_tb.sv` looks for x or z on any output. `benches/logic.py` compiles and runs both, and is signoff's
+`logic` bench for the rows `logic_bench` and `logic_reset`. `make logic-bench` runs it alone in about a second.
+
+The bench gives the model an LSB of 2^-12 V (0.244 mV), so that an offset on a half-step boundary is an exact tie in
+the model's comparison. A tie is not kept, so the search returns the largest code below vos/LSB + 16.5, clamped to 0
+and 31. An offset of exactly -0.5 LSB gives code 15, for example, and a 64th of a step more gives 16.
+
+| check | cases |
+|---|---|
+| code | 66 offsets from -24.3 to +24.1 LSB in uneven steps, each of the 33 half-step boundaries and a 64th of a step to either side, and each sign right after a full-scale code of the other |
+| schedule | every output at every rising edge after the release, against the RTL's phase lengths: hold at edge 16, tie, Cc out and the comparator at 17, five trials of 8 cycles from edge 18 (eq on the first cycle, the strobe on the last), park at 58, the close at 60 and VALID at 76 |
+| order | tie, comp_en and cc_off only with hold, strobes only while tied and enabled and never with eq, VALID only in closed loop (at every change of an output). A cycle of park before hold falls, park and cc_off falling with hold, tie and comp_en low a cycle before it, and trim steady from the close onward |
+| VREF | after VALID, within half a step of the model's closed-loop VREF at the code found, and of the offset-free VREF for offsets inside the range |
+| reset | rst_n asserted 300 ns after a strobe edge, an eq edge, an edge of the close and edge 73, and once with the clock stopped in the search. Every output is at its reset value 1 ps later and while rst_n is held, and a whole calibration follows |
+| stopped clock | stopped for 19 to 50 us in the wait, the search, the close and before VALID. The outputs stay put, and the code and VALID come right with the edges counted across the stop |
+| unknown outputs | from time zero under reset, after each release until the first strobe, and under rst_n asserted mid-search with the clock running and stopped, with cmp at x and then z |
+
+`signoff sim signoff/bandgap.toml logic --corner tt` on this tree gives failures = 0 over 188 calibrations (52328
+checks, five calibrations cut short by rst_n) and unknown_outputs = 0 over 2184 samples of the 13 output bits. The
+planted fault `tests/faults/logic_kept_bit_inverted.patch` keeps the bit under trial on a low comparator, and
+`signoff run signoff/bandgap.toml --only faults` sees the bench count 11149 failures with it.
+
 ### Runs outside CI
 
 `make mc100` draws mismatch on seeds that CI does not use: 100 samples at tt give 0.01 to 7.33 mV after
