@@ -167,8 +167,10 @@ and 31. An offset of exactly -0.5 LSB gives code 15, for example, and a 64th of 
 
 `signoff sim signoff/bandgap.toml logic --corner tt` on this tree gives failures = 0 over 188 calibrations (52328
 checks, five calibrations cut short by rst_n) and unknown_outputs = 0 over 2184 samples of the 13 output bits. The
-planted fault `tests/faults/logic_kept_bit_inverted.patch` keeps the bit under trial on a low comparator, and
-`signoff run signoff/bandgap.toml --only faults` sees the bench count 11149 failures with it.
+planted fault `tests/faults/logic_kept_bit_inverted.patch` keeps the bit under trial on a low comparator. In the copy
+that `signoff run signoff/bandgap.toml --only faults` patches with it, the bench counts 11149 failures. That run was
+stopped before its comparison run of every row on the clean tree had finished, so it gave no verdict on the faults
+check.
 
 ### Runs outside CI
 
