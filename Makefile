@@ -10,7 +10,7 @@ RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 BENCH  ?= startup
 CORNER ?= tt
 
-.PHONY: all netlists logic benches layout ratio flow test pytest signoff sim demo crossings mc100 clean
+.PHONY: all netlists logic benches layout ratio flow test pytest signoff sim demo crossings mc100 datasheet clean
 
 all: netlists logic benches layout
 
@@ -101,6 +101,14 @@ mc100: all
 	-signoff sim signoff/bandgap.toml mc --corner tt --samples 100 --seed 1001 --out build/mc100/tt
 	-signoff sim signoff/bandgap.toml mc --corner ss_cold --samples 20 --seed 2001 --out build/mc100/ss_cold
 	-signoff sim signoff/bandgap.toml mc --corner ff_cold --samples 20 --seed 3001 --out build/mc100/ff_cold
+
+# the datasheet's plots and table of characteristics from a finished `make signoff` (RUN names it in the table)
+RUN_DIR ?= build/signoff/bandgap/spec
+RUN     ?= signoff run signoff/bandgap.toml
+
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN_DIR) doc
+	$(PYTHON) scripts/datasheet_table.py $(RUN_DIR)/values.csv doc/characteristics.rst --run "$(RUN)"
 
 clean:
 	rm -rf build

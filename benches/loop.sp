@@ -28,5 +28,6 @@ let gdc = mag[0]
 echo "pm_deg = $&pm"
 echo "ugf_hz = $&ugf"
 echo "gain_db = $&gdc"
+wrdata loop_gain.txt mag phase
 .endc
 .end

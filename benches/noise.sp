@@ -20,5 +20,7 @@ echo "spot_hz = $&f_spot"
 echo "spot_1k_nv = $&spot"
 echo "noise_0p1_10_uv = $&noise2.low_uv"
 echo "noise_10_1meg_uv = $&noise4.wide_uv"
+let density_nv = onoise_spectrum * 1e9
+wrdata noise_density.txt density_nv
 .endc
 .end

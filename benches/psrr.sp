@@ -12,5 +12,7 @@ ac dec 20 10 1e6
 meas ac gain find vdb(vref) at=10e3
 let psrr = -gain
 echo "psrr_db = $&psrr"
+let rejection = -vdb(vref)
+wrdata psrr.txt rejection
 .endc
 .end

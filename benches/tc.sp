@@ -16,5 +16,6 @@ let tc = (vmax - vmin) / (vnom * 165) * 1e6
 echo "tc_ppm = $&tc"
 echo "vref_min = $&vmin"
 echo "vref_max = $&vmax"
+wrdata vref_temp.txt v(vref)
 .endc
 .end

@@ -29,13 +29,8 @@ def read_wave(path):
     return rows
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("wave")
-    parser.add_argument("png")
-    args = parser.parse_args()
-
-    rows = read_wave(args.wave)
+def plot(wave, png):
+    rows = read_wave(wave)
     time_us = [row[0] * 1e6 for row in rows]
     signals = {name: [row[index + 1] for row in rows] for index, name in enumerate(COLUMNS)}
     code = [
@@ -56,7 +51,16 @@ def main():
     for axis in (top, middle, bottom):
         axis.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(args.png)
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("wave")
+    parser.add_argument("png")
+    args = parser.parse_args()
+    plot(args.wave, args.png)
     return 0
 
 

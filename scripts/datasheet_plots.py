@@ -1,0 +1,155 @@
+"""Draws the datasheet's curves from a signoff run of signoff/bandgap.toml (its spec folder)."""
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from plot_powerup import plot as plot_powerup  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+SIZE = (6, 3.6)
+DPI = 100
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def read_columns(path, count):
+    """The rows of a wrdata file as lists of floats, each with exactly count columns."""
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in {line!r}") from None
+        if len(values) != count:
+            raise PlotError(f"{path}:{number}: expected {count} columns, got {len(values)}")
+        rows.append(values)
+    if not rows:
+        raise PlotError(f"{path}: no points")
+    return rows
+
+
+def column(rows, index):
+    return [row[index] for row in rows]
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# curves at every corner
+
+def vref_over_temperature(run, out):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        rows = read_columns(run / "tc" / corner / "vref_temp.txt", 2)
+        axis.plot(column(rows, 0), column(rows, 1), label=corner)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF (V)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, ncol=2)
+    save(figure, out / "vref_temp.png")
+
+
+def loop_gain(run, out):
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=DPI)
+    for corner in CORNERS:
+        rows = read_columns(run / "loop" / corner / "loop_gain.txt", 4)
+        gain.semilogx(column(rows, 0), column(rows, 1), label=corner)
+        phase.semilogx(column(rows, 2), column(rows, 3), label=corner)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (gain, phase):
+        axis.grid(True, which="both", alpha=0.3)
+    gain.legend(fontsize=8, ncol=2)
+    save(figure, out / "loop_gain.png")
+
+
+def supply_rejection(run, out):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        rows = read_columns(run / "psrr" / corner / "psrr.txt", 2)
+        axis.semilogx(column(rows, 0), column(rows, 1), label=corner)
+    axis.axvline(10e3, color="0.6", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8, ncol=2)
+    save(figure, out / "psrr.png")
+
+
+def noise_density(run, out):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        rows = read_columns(run / "noise" / corner / "noise_density.txt", 2)
+        axis.loglog(column(rows, 0), column(rows, 1), label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VREF noise (nV/rtHz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8, ncol=2)
+    save(figure, out / "noise.png")
+
+
+# mismatch samples, from the run's table of values
+
+def mismatch_values(run, row):
+    path = run / "values.csv"
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    with path.open(newline="") as handle:
+        values = [float(line["value"]) for line in csv.DictReader(handle) if line["row"] == row]
+    if not values:
+        raise PlotError(f"{path}: no values of row {row}")
+    return values
+
+
+def mismatch(run, out):
+    calibrated = mismatch_values(run, "mismatch")
+    uncalibrated = mismatch_values(run, "mismatch_uncal")
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    left.hist(uncalibrated, bins=10, color="tab:gray")
+    left.set_title(f"uncalibrated ({len(uncalibrated)} samples)", fontsize=9)
+    left.set_xlabel("VREF - nominal (mV)")
+    right.hist(calibrated, bins=10, color="tab:blue")
+    right.set_title(f"calibrated ({len(calibrated)} samples)", fontsize=9)
+    right.set_xlabel("|VREF - nominal| (mV)")
+    left.set_ylabel("samples")
+    save(figure, out / "mismatch.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="spec folder of a signoff run, for example build/signoff/bandgap/spec")
+    parser.add_argument("out", help="folder for the PNG files")
+    args = parser.parse_args()
+    run, out = Path(args.run), Path(args.out)
+
+    try:
+        for plot in (vref_over_temperature, loop_gain, supply_rejection, noise_density, mismatch):
+            plot(run, out)
+    except PlotError as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+
+    plot_powerup(run / "startup" / "tt" / "powerup.txt", out / "powerup_tt.png")
+    print(f"wrote {out / 'powerup_tt.png'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
