@@ -194,6 +194,71 @@ Parameters in the command benches' decks
    set before the include (the held-reset bench ran with a 1 us reset at first). Benches set their values after
    the includes, and ``benches/spicerun.py`` appends its values at the end of each deck, as signoff does.
 
+Supply rejection
+----------------
+
+The stretch row ``psrr`` asks for 55 dB at 10 kHz. The last sign-off run gave 49.8 dB at ss_cold and 54.9 dB at
+ff_cold, and the circuit as committed still gives these figures. The analysis and the three repairs tried are below.
+Figures come from ``signoff sim signoff/bandgap.toml psrr`` and ``loop`` on this tree, and from scratch copies of
+those decks (the run folder's deck with the cell netlist edited) where a change was tried before it went into a
+schematic.
+
+Where the supply reaches VREF
+   In scratch copies of the psrr deck at ss_cold, each block's supply went through its own source and one block was
+   moved at a time. Core and amplifier each give about -15.6 dB at 10 kHz and cancel to -48 dB. The bias cell gives
+   -59 dB, the DAC -70 dB, the switches -76 dB, and the start-up, divider and comparator less than -120 dB. The
+   core-amplifier residue is already -51.2 dB at 10 Hz, flat to 4 kHz, and -49.8 dB at 10 kHz. The loop gain is
+   84.6 dB at DC with its crossover at 309 kHz (loop bench), so the loop is not what limits ss_cold. Node a moves
+   only -77 dB, while b - a moves -71 dB (280 uV/V). The amplifier has an input offset that follows VDD, and the
+   core multiplies it by about 10 at VREF.
+
+The pair's drains at different voltages
+   The first-stage load is PMOS, so d1 and d2 follow VDD. d1 sits 27 mV below d2 at ss_cold (13 mV at tt, 20 mV at
+   ff_cold, +2 and +16 mV at the hot corners). MP2 (L 2) and ML (L 10) are different devices, and their current
+   ratio comes from MN (L 6) on MB (L 2). The pair devices (lvt, L 1) have 55 nS of gds a finger at 0.38 V of VDS
+   (gm/gds of 76), and the side at the lower drain has 0.9 nS a finger more at ss_cold. i1 - i2 therefore changes by
+   about 3.7 nA per volt of supply, which is 220 of the 280 uV/V at the input. Sweeping MP2's width confirms it.
+   At W 6.5 d1 sits on d2 at ss_cold and the 10 Hz figure falls from -51.2 to -65.2 dB. At tt and ff_cold this
+   term is about -61 dB.
+
+The loop's share at 10 kHz
+   With the inputs held by 1 F in a scratch deck, the amplifier output moves 0.8 % (MP2 at W 6.5) to 1.8 % (W 4.5)
+   more than VDD at 10 kHz, where the mirror asks for 0.4 % (its gds/gm). The loop gain of about 30 at 10 kHz
+   divides that error. At tt and ff_cold it gives about -59 dB, the drain term about -61 dB, and the two add up to
+   the 55 dB of those corners. It depends on the Miller network. Halving RZ gained 1 to 4 dB, while a smaller CC
+   lost 1 dB at ss_cold.
+
+Attempt 1, MP2 at W 6 (scratch psrr deck)
+   MP2 at W 6 puts d1 within 5 mV of d2 at ss_cold and 7 mV at ff_cold, but 24 mV above it at tt, 48 mV at ss_hot
+   and 75 mV at ff_hot. At 10 kHz this gave 53.5 dB at ss_cold, 55.9 dB at tt and ff_cold, 53.5 dB at ss_hot and
+   54.0 dB at ff_hot. Phase margin was 69.0 degrees at ff_hot. It failed because one width can't centre d1 on d2
+   over temperature. The cold corners gain and the hot ones lose what they had.
+
+Attempt 2, MP2 at W 6 and RZ at L 150 (scratch psrr and loop decks)
+   The smaller zero resistor makes the output follow VDD more closely at 10 kHz. This gave 56.2 dB at ss_cold,
+   58.9 dB at tt, 60.3 dB at ff_cold, 55.0 dB at ss_hot (54.96) and 54.9 dB at ff_hot. Phase margin fell from 64.5
+   to 54.2 degrees at ff_hot. It failed at both hot corners, where the drain mismatch of attempt 1 remains, and it
+   spends ten degrees of margin.
+
+Attempt 3, MP2 as eight ML units over eight MB units of sink (schematic, signoff sim at five corners)
+   MP2 became eight W 4 L 10 units and MN eight W 8 L 2 units, so each MP2 unit carries an ML current at ML's
+   geometry. d1 then sits within 6.5 mV of d2 at every corner, and the systematic offset within 0.06 mV. The psrr
+   bench gave 57.7 dB at ss_cold, 58.3 dB at tt, 57.7 dB at ff_cold, 61.5 dB at ss_hot and 61.5 dB at ff_hot. The
+   320 um² of gate on d1 (about 2.7 pF) loads the Miller node, though. Phase margin fell to 51.5 degrees at
+   ss_cold and 55.3 degrees at ff_hot. The close was slower too. At ss_hot VREF rose to 1.274 V at the close and
+   came down with a 7 us time constant, so ``valid_error`` read 1.0 to 5.4 mV at the five corners against 1 mV
+   (startup bench). Four units over four cells halve the load but also gm2. That gave 59.1 to 69.5 dB at ss_cold,
+   ss_hot and ff_hot, but 42.6 degrees at ff_hot and 2.0 mV of ``valid_error`` at ss_hot. Both versions were
+   taken out.
+
+Why 55 dB is out of reach for now
+   At ss_cold the row needs the pair's drains at the same voltage at every corner, or drains that don't follow VDD.
+   The first takes a second stage built from the load's own units, whose gate capacitance costs the phase margin and
+   the settling at VALID. The second takes a cascode on the pair. Its gate must sit near 1.0 V at ss_cold and track
+   the input common mode from 0.53 to 0.82 V, and no node of the present bias gives that. ``vflat`` is close, but
+   it is the DAC's reference, and kickback from the search would reach it. A longer pair would lower gds, but the
+   pair is a drawn leaf. Either route also needs the calibration rows run again.
+
 Runs outside CI
 ---------------
 
