@@ -45,4 +45,19 @@ def test_missing_file_fails(tmp_path):
 def test_row_without_value_fails():
     values = table.read_values(CASES / "values.csv")
     with pytest.raises(table.TableError, match="has no value"):
-        table.table(values, table.limits(), "a run")
+        table.table(values, table.limits(), "a run", {})
+
+
+def test_figure_from_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27\nrout_kohm = 185.5\n")
+    assert table.read_figure(log, "rout_kohm") == 185.5
+
+
+def test_figure_missing_or_twice_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("rout_kohm = 185\nrout_kohm = 186\n")
+    with pytest.raises(table.TableError, match="2 lines"):
+        table.read_figure(log, "rout_kohm")
+    with pytest.raises(table.TableError, match="0 lines"):
+        table.read_figure(log, "load_100na_mv")
