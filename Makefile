@@ -10,7 +10,7 @@ RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 BENCH  ?= startup
 CORNER ?= tt
 
-.PHONY: all netlists logic benches layout ratio test pytest signoff sim demo crossings mc100 clean
+.PHONY: all netlists logic benches layout ratio test pytest signoff sim model demo crossings mc100 clean
 
 all: netlists logic benches layout
 
@@ -72,6 +72,10 @@ signoff: all
 
 sim: all
 	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
+
+# the real-number model fitted from block runs and compared with the closed loop, at one corner
+model: all
+	signoff sim signoff/bandgap.toml model --corner $(CORNER) --out build/model
 
 # power-up at typical, plotted
 demo: all

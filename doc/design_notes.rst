@@ -194,6 +194,31 @@ Parameters in the command benches' decks
    set before the include (the held-reset bench ran with a 1 us reset at first). Benches set their values after
    the includes, and ``benches/spicerun.py`` appends its values at the end of each deck, as signoff does.
 
+Model
+-----
+
+VALID before VREF has settled after a large correction
+   The model's settling term TAU (5.8 us at tt, 7.3 us at ss_cold and ff_cold, from R2 and Q3 on the 30 pF filter
+   and the 2 pF load) says that VALID, 16 cycles after the loop closes, comes less than three time constants after
+   a step of up to 10.4 times the corrected offset. A scratch copy of the caloffset bench with 15.5 steps planted
+   (tt) showed it on transistors: VREF moved by about 34 mV at close, the tail's time constant was 5.6 us, and VREF
+   was still 3.7 mV below its final value when VALID rose at 87 us. The ``valid_error`` row covers only the
+   mismatch-free power-up, where the step is small. A run phase long enough for 1 mV at the slow corners (about 27
+   cycles) brings VALID close to the 100 us settling row, and a smaller filter capacitor raises the wideband noise.
+   Neither is applied yet, and the item is listed among the open items.
+
+Parameter overrides that Icarus ignores
+   Icarus compiles an instance with an override of a parameter that the module does not declare, without a
+   warning, so a misspelt name silently keeps its default. The model bench checks the names that it passes
+   against the model's declarations and stops on an unknown or missing one. This caught the supply runs, which at
+   first ran before TAU was fitted.
+
+A DC servo that carried the divider's noise
+   The first decision-noise run gave 199 uV rms (0.68 steps). The servo that holds the amplifier output at the
+   comparator's threshold compared a filtered copy of the output with the divider node itself, so the divider's
+   noise reached the input with a gain of 1000. Both inputs of the servo now go through noiseless 1 GOhm and 1 F
+   filters, and the estimate is 36 uV (0.12 steps, tt).
+
 Runs outside CI
 ---------------
 

@@ -101,7 +101,7 @@ loads in `bandgap_analog`. Signoff reports the figures as "on the schematic" bec
 | settling from a 10 us ramp (startup) | ≤ 100 us | 83.0 us | every corner | met |
 | supply current, clock stopped (startup) | ≤ 32 uA | 23.8 uA | tt | met |
 | PSRR at 10 kHz, stretch (psrr) | ≥ 55 dB | 49.8 to 60.0 dB | ss_cold | **unmet** at ss_cold and ff_cold |
-| model against extracted transistors | ≤ 2 mV | not built | | **open** |
+| model against transistors, -40 to 125 C (model) | ≤ 2 mV | 0.55 mV | tt | met (model bench alone) |
 | SAR bench, reset test, OpenROAD flow | | not built | | **open** |
 
 Rows of our own, for the design review's findings (every corner):
@@ -143,6 +143,51 @@ row on each block, with a planted layout fault that the pnp row catches.
 | `qarray_dvbe` (Q2's eight against Q1 at equal PTAT currents, against VT ln 8) | ≤ 3 % | 1.16 to 1.69 % over the corners |
 | `rarray_ratio` (R2/R1 against 39/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
 | `pair_offset` (20 mismatch samples at tt) | ≤ 3 mV | 0.10 to 1.88 mV |
+
+### The real-number model
+
+`model/bandgap_model.sv` gives VREF(T, VDD, trim) in closed form, term by term:
+
+```
+VREF = VBE3(T) + M (R2/R1) VT ln N - (M R2/R1 + NF / ln N) (vos + Vos_amp(T) - (trim - 16) LSB(T)) + S_line (VDD - VDD0)
+VBE3(T) = VG0 - (VG0 - VBE0) T/T0 - (ETA - 1) VT ln(T/T0) + NF VT ln(I3 / I_pnp)
+```
+
+M is P3's current over P2's, and the last term of VBE3 moves Q3 from the pnp run's bias (VT ln 8 / R1 at 27 C) to the
+current that it carries in the loop. While hold is high, VREF keeps its value. Once the loop closes, VREF settles
+towards the closed-form value with the time constant TAU of its own node. At a strobe of comp_clk with tie and
+comp_en high, cmp is the sign of the remaining offset plus half a step plus Gaussian noise of CMP_NOISE rms, so an
+offset vos at the + input gives the code clamp(floor(vos / LSB + 16.5), 0, 31).
+
+The `model` bench (`benches/model.py`, `make model CORNER=tt`) simulates the blocks at the run's corner, fits the
+parameters, runs the model in Icarus from -40 to 125 C in 15 C steps, and runs the closed loop (every block as
+transistors, the core leaves extracted) over the same sweep at codes 4, 16 and 28. It prints the largest
+|VREF(model) - VREF(transistors)| as `err_mv`, and every parameter beside it. No parameter comes from the
+closed-loop sweep.
+
+| parameter | block run | tt |
+|---|---|---|
+| VG0, VBE0, ETA | pnp array, Q3 at VT ln 8 / R1 from -40 to 125 C | 1.1107 V, 0.7078 V, 5.56 |
+| NF | the same array at 1.1 times the current | 1.019 |
+| R2/R1, R1's TC | resistor array at a PTAT current | 9.75, 490 ppm/K |
+| ln N | pnp array, (VBE1 - VBE2) / VT at the core current | 2.107 |
+| M | mirror with its drains at the core's voltages | 1.000 |
+| Vos_amp | amplifier with its bias and DAC at code 16, output held at VG | -141 uV |
+| LSB and its TC | the same at codes 8 and 24 | 291.5 uV, 189 ppm/K |
+| S_line | mirror and amplifier 50 mV either side of VDD | -0.87 mV/V |
+| TAU | R2 plus Q3's emitter resistance on the filter capacitor and 2 pF | 5.79 us |
+| CMP_NOISE | `.noise` of the amplifier and the comparator's preamplifier in the search state, 25 kHz to 1 GHz | 36 uV (0.12 steps) |
+
+With the bench run alone, `err_mv` is 0.55 mV at tt (0.20, 0.06 and 0.55 mV at codes 4, 16 and 28), 0.86 mV at
+ss_cold and ss_hot, 0.51 mV at ff_hot and 0.45 mV at ff_cold. The row holds at tt only. The decision noise is 0.12
+steps at tt and at most 0.15 steps at the other corners. The whole `signoff run` has not been repeated with the
+model in it. CMP_NOISE is an estimate, because ngspice devices make no noise in a transient. The defaults of the
+model are the tt figures, rounded, except that Vos_amp and the step's TC default to zero, so that vos and LSB alone
+set the code in a logic bench.
+
+TAU matters for VALID. A step of 15.5 LSB at the input moves VREF by about 34 mV at close, and 16 cycles later it is
+still 3.7 mV from final (a scratch power-up at tt, where the tail's time constant was 5.6 us). This is open (see
+the design notes, section "Model").
 
 ### Runs outside CI
 
