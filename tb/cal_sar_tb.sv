@@ -6,6 +6,11 @@ module cal_sar_tb;
     // A binary LSB keeps the offset, the trim correction and the half step exact in floating point,
     // so a half-step boundary is a true tie in the model's comparison.
     localparam real LSB       = 2.0 ** -12;
+
+    // A silent comparator keeps the half-step ties exact, and VREF follows the code at once, so the checks
+    // after VALID read the logic. VREF's own settling is judged on the transistors.
+    localparam real CMP_NOISE = 0.0;
+    localparam real TAU_NS    = 1.0;
     localparam real PERIOD_NS = 1000.0;
 
     // phase lengths of cal_sar, in cycles
@@ -71,20 +76,20 @@ module cal_sar_tb;
 
     cal_sar dut (.*);
 
-    bandgap_model #(.LSB(LSB)) model (
+    bandgap_model #(.LSB(LSB), .CMP_NOISE(CMP_NOISE), .TAU_NS(TAU_NS)) model (
         .temp_c, .vdd, .vos, .trim, .hold, .tie, .comp_en, .comp_clk, .cmp, .vref
     );
 
     // closed-loop references: at the code found, offset-free, and one step up from it
-    bandgap_model #(.LSB(LSB)) at_found (
+    bandgap_model #(.LSB(LSB), .CMP_NOISE(CMP_NOISE), .TAU_NS(TAU_NS)) at_found (
         .temp_c, .vdd, .vos, .trim,
         .hold(1'b0), .tie(1'b0), .comp_en(1'b0), .comp_clk(1'b0), .cmp(), .vref(vref_found)
     );
-    bandgap_model #(.LSB(LSB)) offset_free (
+    bandgap_model #(.LSB(LSB), .CMP_NOISE(CMP_NOISE), .TAU_NS(TAU_NS)) offset_free (
         .temp_c, .vdd, .vos(0.0), .trim(5'd16),
         .hold(1'b0), .tie(1'b0), .comp_en(1'b0), .comp_clk(1'b0), .cmp(), .vref(vref_free)
     );
-    bandgap_model #(.LSB(LSB)) one_step (
+    bandgap_model #(.LSB(LSB), .CMP_NOISE(CMP_NOISE), .TAU_NS(TAU_NS)) one_step (
         .temp_c, .vdd, .vos(0.0), .trim(5'd17),
         .hold(1'b0), .tie(1'b0), .comp_en(1'b0), .comp_clk(1'b0), .cmp(), .vref(vref_next)
     );
