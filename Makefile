@@ -10,7 +10,7 @@ RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 BENCH  ?= startup
 CORNER ?= tt
 
-.PHONY: all netlists logic benches layout ratio flow test pytest signoff sim model demo crossings mc100 datasheet clean
+.PHONY: all netlists logic benches layout ratio flow test pytest signoff sim model model-records demo crossings mc100 datasheet clean
 
 all: netlists logic benches layout
 
@@ -86,6 +86,12 @@ sim: all
 # the real-number model fitted from block runs and compared with the closed loop, at one corner
 model: all
 	signoff sim signoff/bandgap.toml model --corner $(CORNER) --out build/model
+
+# outside CI: calibration records on the model, with its parameters fitted at tt
+model-records: all
+	signoff sim signoff/bandgap.toml model --corner tt --out build/model_records/fit
+	$(PYTHON) scripts/model_records.py build/model_records/fit/spec/model/tt/model_code16 build/model_records/run \
+		--png doc/model_calibration.png
 
 # power-up at typical, plotted
 demo: all

@@ -21,7 +21,7 @@ module calibration_records;
     logic [4:0] trim, trim_free;
     logic       hold, tie, cc_off, park, comp_en, comp_clk, valid, eq;
     logic       hold_free, tie_free, cc_off_free, park_free, comp_en_free, comp_clk_free, valid_free, eq_free;
-    real        vref, vref_free;
+    real        vref, vref_free, vref_ideal, vos_ideal;
 
     // part with the planted offset
     cal_sar sar (
@@ -46,6 +46,15 @@ module calibration_records;
         .temp_c, .vdd, .vos(0.0), .trim(trim_free), .hold(hold_free), .tie(tie_free), .comp_en(comp_en_free),
         .comp_clk(comp_clk_free), .cmp(cmp_free), .vref(vref_free)
     );
+
+    // ideal part: trim at 16 and the amplifier's own offset cancelled, so no offset and no quantization
+    bandgap_model #(
+`include "model_params.svh"
+    ) part_ideal (
+        .temp_c, .vdd, .vos(vos_ideal), .trim(5'd16), .hold(1'b0), .tie(1'b0), .comp_en(1'b0), .comp_clk(1'b0),
+        .cmp(), .vref(vref_ideal)
+    );
+    assign vos_ideal = -part_ideal.vos_amp_t;
 
     always #(PERIOD_NS / 2.0) clk = !clk;
 
@@ -77,7 +86,7 @@ module calibration_records;
         // offsets over 1.5 times the DAC range, both signs, at 27 C
         for (int step = -96; step <= 96; step++) begin
             calibrate(step * 0.25 * lsb);
-            $display("cal %0.5f %0d %0d %0.6f", vos * 1e3, trim, trim_free, (vref - vref_free) * 1e3);
+            $display("cal %0.5f %0d %0d %0.6f", vos * 1e3, trim, trim_free, (vref - vref_ideal) * 1e3);
         end
 
         // VREF over temperature, calibrated at each end and at 27 C, code held
@@ -98,7 +107,7 @@ module calibration_records;
         temp_c = 27.0;
         repeat (trials) begin
             calibrate(vos_sigma_mv * 1e-3 * $dist_normal(seed, 0, 100000) / 100000.0);
-            $display("dist %0.5f %0d %0.6f", vos * 1e3, trim, (vref - vref_free) * 1e3);
+            $display("dist %0.5f %0d %0.6f", vos * 1e3, trim, (vref - vref_ideal) * 1e3);
         end
 
         $display("calibration_records: done");

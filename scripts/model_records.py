@@ -45,9 +45,9 @@ def parse(text):
     return records
 
 
-def calibration_summary(rows, lsb_mv):
-    """Worst |VREF error| for offsets the DAC can null (within 15.5 steps) and the codes at the extremes."""
-    inside = [abs(err) for vos, code, _, err in rows if abs(vos) <= 15.5 * lsb_mv]
+def calibration_summary(rows):
+    """Worst |VREF error| where the search did not end at code 0 or 31, and the codes at the extremes."""
+    inside = [abs(err) for _, code, _, err in rows if 0 < code < 31]
     if not inside:
         raise RecordError("no calibration inside the DAC range")
     codes = [code for _, code, _, _ in rows]
@@ -106,17 +106,19 @@ def plot(records, png):
     figure, (left, middle, right) = plt.subplots(1, 3, figsize=(9, 3.2), dpi=100)
     left.plot([row[0] for row in records["cal"]], [row[3] for row in records["cal"]], ".", markersize=3)
     left.set_xlabel("planted offset (mV)")
-    left.set_ylabel("VREF - offset-free (mV)")
+    left.set_ylabel("VREF - ideal (mV)")
     for vos, cal_temp in sorted({(row[0], row[1]) for row in records["drift"]}):
         if cal_temp != 27.0:
             continue
         points = [row for row in records["drift"] if row[0] == vos and row[1] == cal_temp]
-        middle.plot([row[2] for row in points], [(row[4] - row[5]) * 1e3 for row in points], label=f"{vos:+.2f} mV")
+        mean = sum(row[4] - row[5] for row in points) / len(points)
+        middle.plot([row[2] for row in points], [(row[4] - row[5] - mean) * 1e3 for row in points],
+                    label=f"{vos:+.2f} mV")
     middle.set_xlabel("temperature (C)")
-    middle.set_ylabel("VREF - offset-free (mV)")
+    middle.set_ylabel("VREF - offset-free, less mean (mV)", fontsize=8)
     middle.legend(fontsize=6)
     right.hist([row[2] for row in records["dist"]], bins=20, color="tab:blue")
-    right.set_xlabel("VREF - offset-free (mV)")
+    right.set_xlabel("VREF - ideal (mV)")
     right.set_ylabel("trials")
     for axis in (left, middle, right):
         axis.grid(True, alpha=0.3)
@@ -129,7 +131,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="folder with the model_params.svh that the model bench wrote")
     parser.add_argument("folder", help="run folder")
-    parser.add_argument("--lsb-mv", type=float, required=True, help="the fitted trim step at 27 C, in mV")
     parser.add_argument("--sigma-mv", type=float, default=1.15)
     parser.add_argument("--trials", type=int, default=500)
     parser.add_argument("--png", help="plot to write")
@@ -137,7 +138,7 @@ def main():
 
     try:
         records = parse(run(Path(args.params), Path(args.folder), args.sigma_mv, args.trials))
-        calibration = calibration_summary(records["cal"], args.lsb_mv)
+        calibration = calibration_summary(records["cal"])
         drift = drift_summary(records["drift"])
         distribution = distribution_summary(records["dist"])
     except (RecordError, OSError) as error:

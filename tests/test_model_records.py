@@ -14,14 +14,14 @@ def short():
 
 
 def test_calibration_worst_inside_the_range():
-    summary = records.calibration_summary(short()["cal"], lsb_mv=0.29)
+    summary = records.calibration_summary(short()["cal"])
     assert summary["worst_inside_mv"] == pytest.approx(0.2)
     assert (summary["code_min"], summary["code_max"]) == (15, 31)
 
 
 def test_calibration_worst_in_either_order():
     rows = short()["cal"]
-    assert records.calibration_summary(rows[::-1], 0.29) == records.calibration_summary(rows, 0.29)
+    assert records.calibration_summary(rows[::-1]) == records.calibration_summary(rows)
 
 
 def test_drift_known_answer():
