@@ -17,7 +17,7 @@ xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 
 .save v(lsb_probe) v(xtop.xana.a) v(xtop.xana.b) v(vdd) v(vref) v(valid) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup)
 .control
-tran 20n 110u
+tran 20n 180u
 meas tran vref_end avg v(vref) from=100u to=110u
 meas tran iavg avg i(vsup) from=100u to=110u
 meas tran vdd_end find v(vdd) at=105u
@@ -34,9 +34,16 @@ meas tran a_end avg v(xtop.xana.a) from=100u to=110u
 meas tran b_end avg v(xtop.xana.b) from=100u to=110u
 let residual = abs(b_end - a_end) / lsb_v
 let icore = -iavg * 1e6
+* VREF when VALID rises against VREF long after the clock stops
+meas tran vref_final avg v(vref) from=170u to=180u
+let valid_share = v(valid) / (v(vdd) + 1e-3)
+meas tran tvalid when valid_share=0.5 rise=1
+meas tran vref_at_valid find v(vref) at=tvalid
+let valid_err = abs(vref_at_valid - vref_final) * 1e3
 echo "code = $&code"
 echo "residual_lsb = $&residual"
 echo "vref = $&vref_end"
 echo "icore_ua = $&icore"
+echo "valid_error_mv = $&valid_err"
 .endc
 .end

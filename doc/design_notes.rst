@@ -162,8 +162,9 @@ Bump at the release of park
 Slow VREF with the filter capacitor
    30 pF on VREF is charged by P3 alone, about 2 uA at cold, so VREF takes 15 to 20 us to come up and the search
    started with VREF 4 % low. For a while the wait and run phases were 24 cycles each. Once the DAC took its
-   reference from ``vflat`` (below) and the search grew to 40 cycles, 16 cycles each were enough again: VALID
-   rises at 87 us with VREF within 0.31 mV of final (row ``valid_error``).
+   reference from ``vflat`` (below) and the search grew to 40 cycles, 16 cycles each were enough again for a
+   part without offset: VALID rose at 87 us with VREF within 0.31 mV of final (row ``valid_error``). A full-scale
+   correction needs a longer run, and the phases are now 6 and 34 cycles (section "Settling at VALID").
 
 Systematic offset eating the trim range
    With MP2 at W 6 the amplifier's own offset was -0.4 to -0.9 mV (d1 sat below d2), so a planted +15.5 LSB ran
@@ -259,18 +260,87 @@ Why 55 dB is out of reach for now
    it is the DAC's reference, and kickback from the search would reach it. A longer pair would lower gds, but the
    pair is a drawn leaf. Either route also needs the calibration rows run again.
 
+Settling at VALID
+-----------------
+
+The close moves VREF by the whole correction times about ten, and VREF's node (R2 and Q3 on the 30 pF filter
+capacitor) is outside the loop, so it follows with its own time constant. The caloffset bench now prints
+``valid_error_mv``, the distance of VREF at the rise of VALID from its final value (averaged from 170 to 180 us),
+as the startup bench does. Figures below are from ``signoff sim signoff/bandgap.toml caloffset`` at the five
+corners with ``--at vos_lsb=-15.5,-0.5,0.5,15.5``, and the waveforms from scratch copies of its run folders with VG
+and VREF written out.
+
+With 16 cycles of wait and 16 of run, VALID rose at 87 us and the bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -15.5 steps
+     - -0.5
+     - +0.5
+     - +15.5 steps
+   * - tt
+     - 2.83 mV
+     - 0.22 mV
+     - 0.00 mV
+     - 3.83 mV
+   * - ss_cold
+     - 4.79 mV
+     - 0.67 mV
+     - 0.31 mV
+     - 4.19 mV
+   * - ss_hot
+     - 5.54 mV
+     - 0.40 mV
+     - 0.01 mV
+     - 8.67 mV
+   * - ff_hot
+     - 1.30 mV
+     - 0.08 mV
+     - 0.20 mV
+     - 3.55 mV
+   * - ff_cold
+     - 5.00 mV
+     - 0.07 mV
+     - 0.15 mV
+     - 6.05 mV
+
+Where the time goes
+   Just before the close, VREF sat 34 mV (tt, +15.5 steps) and 37 to 43 mV (ss_hot, either sign) from its final
+   value. The close adds about 10 mV for a microsecond, because the park replica sits 20 to 30 mV above VG, and
+   then VREF settles with 5.7 us at tt and 7.4 us at ss_hot. That makes ss_hot the worst corner and asks for about
+   32 us from the close to VALID. VG, on the other hand, came within 0.1 mV of its final value 4 us after the
+   park's release, and the search does not read VREF. Most of the 16-cycle wait was therefore spent on a node that
+   nothing in the search uses.
+
+Attempt 1, a wait of 6 cycles and a run of 34 (RTL, kept)
+   ``WAIT_LAST`` went from 15 to 5 and ``RUN_LAST`` from 15 to 33, with the phase counter widened to six bits.
+   VALID moved from edge 76 to edge 84 (95 us). ``valid_error_mv`` became 0.12 and 0.17 mV at tt (-15.5 and +15.5
+   steps), 0.32 and 0.36 mV at ss_cold, 0.44 and 0.82 mV at ss_hot, 0.03 and 0.08 mV at ff_hot, and 0.37 and
+   0.50 mV at ff_cold. At ±0.5 steps it is at most 0.05 mV, and at ±12 steps at most 0.60 mV (ss_hot,
+   ``--at vos_lsb=-12,12``). Every code and residual of the caloffset bench came out exactly as before, so the
+   shorter wait costs the search nothing. The startup bench gives ``settle`` 95.0 us at every corner, 8 us
+   later than before, which is the cost, and ``valid_error`` 0.005 to 0.033 mV. ss_hot at +15.5 steps keeps only
+   0.18 mV of margin. A smaller filter capacitor was not tried, because ``noise_wideband`` already reads up to 193 uV against
+   200 uV.
+
+The reset benches follow the new timing. rsthold holds rst_n low from 100 to 120 us, after VALID, and reads the
+supply current from 110 to 120 us. rstsearch now resets at 32.2 us, 4.2 us into the second trial, where the
+old bench reset 3.2 us into the first. At the same point of the first trial (23.2 us) VREF is still charging at
+ss_cold. It read 0.69 V there and kept rising at about 55 mV/us through the reset (scratch copy of that run), so
+``reset_search_vref_min`` gave 0.688 V against 0.8 V for the ramp and not for the reset. The second trial holds
+the output lower, at 0.62 to 0.73 of VDD against 0.76 to 0.91 in the first (``out_at_reset_share``), but still
+at least 0.54 V above the highest VG of the run (``vg_max``). There ``reset_search_vref_min`` gives 1.054 to 1.182 V and ``reset_search_residual`` 0.005
+to 0.28 LSB (``signoff sim signoff/bandgap.toml rstsearch`` at the five corners).
+
 Model
 -----
 
 VALID before VREF has settled after a large correction
    The model's settling term TAU (5.8 us at tt, 7.3 us at ss_cold and ff_cold, from R2 and Q3 on the 30 pF filter
-   and the 2 pF load) says that VALID, 16 cycles after the loop closes, comes less than three time constants after
-   a step of up to 10.4 times the corrected offset. A scratch copy of the caloffset bench with 15.5 steps planted
-   (tt) showed it on transistors: VREF moved by about 34 mV at close, the tail's time constant was 5.6 us, and VREF
-   was still 3.7 mV below its final value when VALID rose at 87 us. The ``valid_error`` row covers only the
-   mismatch-free power-up, where the step is small. A run phase long enough for 1 mV at the slow corners (about 27
-   cycles) brings VALID close to the 100 us settling row, and a smaller filter capacitor raises the wideband noise.
-   Neither is applied yet, and the item is listed among the open items.
+   and the 2 pF load) showed that VALID, then 16 cycles after the close, came less than three time constants after
+   a step of up to 10.4 times the corrected offset. The run phase is now 34 cycles (section "Settling at VALID").
 
 Parameter overrides that Icarus ignores
    Icarus compiles an instance with an override of a parameter that the module does not declare, without a
@@ -288,7 +358,8 @@ Runs outside CI
 ---------------
 
 These runs use the circuit as committed (eight cycles a bit, eq), with the three drawn leaves extracted, and are
-repeated with the make targets named. Nothing in them gates CI.
+repeated with the make targets named. Nothing in them gates CI. They were made with wait and run phases of 16
+cycles each and have not been repeated with 6 and 34 (section "Settling at VALID").
 
 Crossings (``make crossings``, ``crossings/crossings.toml``)
    The startup, loop, line, trimstep, caloffset and rsthold benches ran at eight crossings that no locked corner

@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any circuit work, by reading the specification and the plan and working concrete
 cases through them. A second review of the plan added cases R2-1 to R2-4. The first whole circuit was then reviewed
-by reading its netlists and running cases that the configuration did not run (RV-1 to RV-11). Each row gives the
-failing case as found, its severity, what the design does about it, and the run that covers it. Rows and benches
-named here are those of ``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row
-yet.
+by reading its netlists and running cases that the configuration did not run (RV-1 to RV-11). RV-12 came later,
+when the caloffset bench began to read VREF at VALID. Each row gives the failing case as found, its severity, what
+the design does about it, and the run that covers it. Rows and benches named here are those of
+``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row yet.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ yet.
        of VG. Close asserts park and drops tie, then a cycle later drops ccoff, closes SW_HOLD and releases park on
        one edge. Reset takes every output to its reset value at once, and the reset value of park is asserted.
      - Rows ``cal_close_vref`` and ``cal_close_current`` (+15.5 LSB ends at the top rail) at tt; rows
-       ``reset_search_vref_min`` and ``reset_search_residual`` (reset while the first trial holds the output at
+       ``reset_search_vref_min`` and ``reset_search_residual`` (reset while the second trial holds the output at
        the top rail) at every corner.
    * - RV-1
      - At ff with slow passives, -40 C and 1.98 V the closed loop oscillates from its first closure (VREF 0.94 to
@@ -144,8 +144,8 @@ yet.
    * - RV-4
      - At VALID VREF was still 2.3 mV below its final value, recovering from VG = 0 through the filtered Pamp gate.
      - serious
-     - The amplifier's bias no longer comes from VG, so there is no slow filter to recover, and VALID rises 16
-       cycles after close.
+     - The amplifier's bias no longer comes from VG, so there is no slow filter to recover. VALID now rises 34
+       cycles after close (RV-12).
      - Row ``valid_error`` at every corner.
    * - RV-5
      - With ±12 steps planted the residual reached 1.04 to 1.24 steps at two crossings. A fixed calibration unit
@@ -192,3 +192,11 @@ yet.
      - The generators are gone. Every leaf is an xschem schematic with devices placed as the circuit is drawn,
        wires along the signal path and a size reason beside each device; the .sch files are the source.
      - ``make netlists``.
+   * - RV-12
+     - With 15.5 steps of offset planted, VREF was 1.3 to 8.7 mV from final when VALID rose, 16 cycles after the
+       close (caloffset bench, five corners). The close moves VREF by about ten times the correction, and VREF's
+       node settles with 5.7 to 7.4 us. Row ``valid_error`` saw only the offset-free part.
+     - serious
+     - The wait is 6 cycles instead of 16, because VG settles within 4 us and the search does not read VREF, and
+       the run is 34 cycles instead of 16. VALID rises at 95 us.
+     - Row ``cal_valid_error`` (±0.5 and ±15.5 steps) at every corner, row ``settle``.

@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
 // Nulls the offset of the bandgap error amplifier at every power-up.
-// After reset the loop runs uncalibrated for 16 cycles, then SW_HOLD opens, both amplifier inputs are
+// After reset the loop runs uncalibrated for 6 cycles, then SW_HOLD opens, both amplifier inputs are
 // tied together and a 5-bit binary search sets trim from the comparator (8 cycles a bit, MSB first,
 // with the first stage equalized for the first cycle of each trial).
 // The output is then parked at the replica of VG for a cycle, the loop is closed, and valid rises
-// 16 cycles later.
+// 34 cycles later.
 module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,13 +30,16 @@ module cal_sar (
     } state_t;
 
     localparam logic [4:0] TRIM_MID    = 5'd16;
-    localparam logic [4:0] WAIT_LAST   = 5'd15;
-    localparam logic [4:0] RUN_LAST    = 5'd15;
-    localparam logic [4:0] STROBE      = 5'd6;
-    localparam logic [4:0] DECIDE      = 5'd7;
+    localparam logic [5:0] STROBE      = 6'd6;
+    localparam logic [5:0] DECIDE      = 6'd7;
+
+    // VG settles within 4 us of the park's release, but VREF's own node needs about 32 us after a
+    // full-scale correction to come within 1 mV (ss, 125 C). The wait is cut to keep VALID before 100 us.
+    localparam logic [5:0] WAIT_LAST   = 6'd5;
+    localparam logic [5:0] RUN_LAST    = 6'd33;
 
     state_t     state;
-    logic [4:0] count;
+    logic [5:0] count;
     logic [2:0] bit_index;
 
     // Only count[0] moves on the first edge after rst_n is released, so a release close to a
@@ -60,8 +63,8 @@ module cal_sar (
 
                 // uncalibrated loop
                 WAIT: begin
-                    count <= count + 5'd1;
-                    if (count == 5'd1)
+                    count <= count + 6'd1;
+                    if (count == 6'd1)
                         park <= 1'b0;
                     if (count == WAIT_LAST) begin
                         state <= HOLD;
@@ -72,8 +75,8 @@ module cal_sar (
 
                 // open the loop
                 HOLD: begin
-                    count <= count + 5'd1;
-                    if (count == 5'd0) begin
+                    count <= count + 6'd1;
+                    if (count == 6'd0) begin
                         tie     <= 1'b1;
                         cc_off  <= 1'b1;
                         comp_en <= 1'b1;
@@ -89,8 +92,8 @@ module cal_sar (
                 // One bit: trial code with eq, six settling cycles, one strobe cycle. The first stage's
                 // output settles with a time constant of about 2 us at ss, -40 C.
                 SEARCH: begin
-                    count <= count + 5'd1;
-                    if (count == 5'd0)
+                    count <= count + 6'd1;
+                    if (count == 6'd0)
                         eq <= 1'b0;
                     if (count == STROBE)
                         comp_clk <= 1'b1;
@@ -114,8 +117,8 @@ module cal_sar (
                 // One cycle brings the parked output to the replica of VG, then Cc, SW_HOLD and park
                 // change on one edge, so the loop closes with the output where VG already is.
                 CLOSE: begin
-                    count <= count + 5'd1;
-                    if (count == 5'd1) begin
+                    count <= count + 6'd1;
+                    if (count == 6'd1) begin
                         state  <= RUN;
                         count  <= '0;
                         hold   <= 1'b0;
@@ -126,7 +129,7 @@ module cal_sar (
 
                 RUN: begin
                     if (!valid) begin
-                        count <= count + 5'd1;
+                        count <= count + 6'd1;
                         if (count == RUN_LAST)
                             valid <= 1'b1;
                     end

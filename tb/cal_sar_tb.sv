@@ -14,13 +14,13 @@ module cal_sar_tb;
     localparam real PERIOD_NS = 1000.0;
 
     // phase lengths of cal_sar, in cycles
-    localparam int WAIT_CYCLES  = 16;
+    localparam int WAIT_CYCLES  = 6;
     localparam int PARK_CYCLES  = 2;
     localparam int HOLD_CYCLES  = 2;
     localparam int BIT_CYCLES   = 8;
     localparam int BITS         = 5;
     localparam int CLOSE_CYCLES = 2;
-    localparam int RUN_CYCLES   = 16;
+    localparam int RUN_CYCLES   = 34;
 
     // rising edges after rst_n's release at which each phase starts
     localparam int OPEN_EDGE   = WAIT_CYCLES;

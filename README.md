@@ -64,7 +64,7 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | vref | output | the reference; it drives gates only. Its output resistance is 168 to 215 kOhm (100 nA of DC load moves it by 17 to 22 mV), and a 30 pF filter capacitor sits inside. Up to 2 pF of external load |
 | clk | input | 1 MHz. It must run until VALID is high and may stop after that. A clock that stops during the search leaves the comparator and divider on (about 50 uA) with the loop open |
 | rst_n | input | low parks the amplifier output at the replica of VG and restarts calibration on release. It must stay low until VDD is within 1.62 to 1.98 V (a power-on reset's release); released during the ramp, the part calibrates at the wrong supply |
-| valid | output | high 16 cycles after the loop is closed |
+| valid | output | high 34 cycles after the loop is closed |
 | trim[4:0] | output | the code that calibration found (16 is no correction) |
 
 ### Calibration sequence
@@ -72,13 +72,17 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | phase | cycles | what happens |
 |---|---|---|
 | reset | while rst_n is low | park holds the amplifier output, and through SW_HOLD VG, at `vpark`; the second stage is cut and d1 is tied to d2 |
-| wait | 16 | park released after 2 cycles; the loop settles at trim 16 |
+| wait | 6 | park released after 2 cycles; the loop settles at trim 16 (VG needs about 4 us) |
 | hold | 2 | SW_HOLD opens, then SW_TIE ties the + input to a, Cc goes out, the comparator and divider go on |
 | search | 40 | 8 cycles a bit, MSB first: trial code with d1 tied to d2 (eq), six cycles of settling, strobe; a high comparator keeps the bit |
 | close | 2 | park on with SW_TIE and the comparator released; a cycle later Cc, SW_HOLD and park change on one edge |
-| run | | VALID rises 16 cycles later; the code is held in flops |
+| run | | VALID rises 34 cycles later, once VREF's own node has settled; the code is held in flops |
 
-With rst_n released at 12 us, VALID rises at 87 us.
+With rst_n released at 12 us, VALID rises at 95 us. The wait is short because VG settles within 4 us of the park's
+release and the search does not depend on VREF, which is still charging the filter capacitor then. The run is long
+because the close moves VREF by about ten times the correction (34 to 43 mV for 15.5 steps at tt and ss_hot), and
+VREF's node settles with a time constant of 5.7 us at tt and 7.4 us at ss_hot (design notes, section "Settling at
+VALID"). Row `cal_valid_error` holds VREF at VALID within 1 mV of final at the ends of the trim range.
 
 ## Results
 
@@ -86,7 +90,9 @@ The figures below come from `signoff run signoff/bandgap.toml` on this tree, eve
 leaves (`bg_qarray`, `bg_rarray`, `amp_pair`) simulated from their extracted layouts (Magic, capacitance only) and
 every other block from its schematic. The nets between blocks, which no layout draws yet, keep their estimated wire
 loads in `bandgap_analog`. Signoff reports the figures as "on the schematic" because not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot
-(1.98 V, 125 C) and ff_cold (ff with slow passives, 1.98 V, -40 C).
+(1.98 V, 125 C) and ff_cold (ff with slow passives, 1.98 V, -40 C). The rows that depend on the calibration sequence
+(startup, caloffset, rstsearch and rsthold) come from `signoff sim` of those benches at the five corners, run after
+the wait and run phases last changed.
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
@@ -98,7 +104,7 @@ loads in `bandgap_analog`. Signoff reports the figures as "on the schematic" bec
 | mismatch before calibration, printed beside (mc) | none | -22.7 to +22.0 mV | tt | printed |
 | line, 1.62 to 1.98 V at -40 and 125 C (line) | ≤ 3 mV | 0.03 to 0.67 mV | ss, -40 C | met |
 | loop phase margin, 2 pF on VREF (loop) | ≥ 50° | 64.5 to 88.4° | ff_hot | met |
-| settling from a 10 us ramp (startup) | ≤ 100 us | 83.0 us | every corner | met |
+| settling from a 10 us ramp (startup) | ≤ 100 us | 95.0 us | every corner | met |
 | supply current, clock stopped (startup) | ≤ 32 uA | 23.8 uA | tt | met |
 | PSRR at 10 kHz, stretch (psrr) | ≥ 55 dB | 49.8 to 60.0 dB | ss_cold | **unmet** at ss_cold and ff_cold |
 | model against transistors, -40 to 125 C (model) | ≤ 2 mV | 0.55 mV | tt | met (model bench alone) |
@@ -110,13 +116,14 @@ Rows of our own, for the design review's findings (every corner):
 |---|---|---|---|
 | `cal_offset_residual` (caloffset, -15.5, -0.5, +0.5, +15.5 LSB planted) | ≤ 1 LSB | 0.01 to 0.51 LSB | ss_hot |
 | `cal_offset_corners` (caloffset, ±12 LSB) | ≤ 1 LSB | 0.005 to 0.48 LSB | ff_hot |
+| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.002 to 0.82 mV | ss_hot, +15.5 LSB |
 | `cal_close_vref` (caloffset) | 1.17 to 1.27 V | 1.2328 to 1.2402 V | |
 | `cal_close_current` (caloffset) | ≥ 5 uA | 17.4 to 33.9 uA | ss_cold |
-| `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 1.151 to 1.193 V | ss_cold |
+| `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 1.054 to 1.182 V | ss_cold |
 | `reset_search_residual` (rstsearch) | ≤ 1 LSB | 0.005 to 0.28 LSB | tt |
-| `reset_hold_vref_max` (rsthold, 20 us of held reset after VALID) | ≤ 1.30 V | 1.248 to 1.257 V | ss_hot |
+| `reset_hold_vref_max` (rsthold, 20 us of held reset after VALID) | ≤ 1.30 V | 1.247 to 1.256 V | ff_hot |
 | `reset_hold_current` (rsthold) | ≤ 32 uA | 12.6 to 27.8 uA | ff_hot |
-| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.03 to 0.08 mV | ss_hot |
+| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.005 to 0.033 mV | ff_cold |
 | `line_codes` (line at codes 0 and 31, -40 and 125 C) | ≤ 3 mV | 0.14 to 1.58 mV | ss, -40 C, code 31 |
 | `trim_step_flatness` (trimstep, -40 to 125 C) | ≤ 4 % | 0.64 to 2.06 % | ff_hot |
 | `trim_span` (trimstep, smaller side about code 16) | ≥ 3.9 mV | 4.17 to 4.54 mV | ff_cold |
@@ -157,8 +164,8 @@ the figures that the `flow` bench judges.
 | row | limit | result | worst corner |
 |---|---|---|---|
 | `flow_violations` | 0 | 0 | |
-| `flow_setup` | ≥ 0 ns | 246.58 ns (248.30 ns at fast) | slow |
-| `flow_hold` | ≥ 0 ns | 0.188 ns (0.868 ns at slow) | fast |
+| `flow_setup` | ≥ 0 ns | 246.56 ns (248.30 ns at fast) | slow |
+| `flow_hold` | ≥ 0 ns | 0.194 ns (0.842 ns at slow) | fast |
 
 These come from `signoff sim signoff/bandgap.toml flow --corner tt` on this tree, which took about 100 s on one core.
 The setup figure is the output budget of `park`, which must settle within the first 250 ns of its cycle; the
@@ -178,15 +185,15 @@ and 31. An offset of exactly -0.5 LSB gives code 15, for example, and a 64th of 
 | check | cases |
 |---|---|
 | code | 66 offsets from -24.3 to +24.1 LSB in uneven steps, each of the 33 half-step boundaries and a 64th of a step to either side, and each sign right after a full-scale code of the other |
-| schedule | every output at every rising edge after the release, against the RTL's phase lengths: hold at edge 16, tie, Cc out and the comparator at 17, five trials of 8 cycles from edge 18 (eq on the first cycle, the strobe on the last), park at 58, the close at 60 and VALID at 76 |
+| schedule | every output at every rising edge after the release, against the RTL's phase lengths: hold at edge 6, tie, Cc out and the comparator at 7, five trials of 8 cycles from edge 8 (eq on the first cycle, the strobe on the last), park at 48, the close at 50 and VALID at 84 |
 | order | tie, comp_en and cc_off only with hold, strobes only while tied and enabled and never with eq, VALID only in closed loop (at every change of an output). A cycle of park before hold falls, park and cc_off falling with hold, tie and comp_en low a cycle before it, and trim steady from the close onward |
 | VREF | after VALID, within half a step of the model's closed-loop VREF at the code found, and of the offset-free VREF for offsets inside the range |
-| reset | rst_n asserted 300 ns after a strobe edge, an eq edge, an edge of the close and edge 73, and once with the clock stopped in the search. Every output is at its reset value 1 ps later and while rst_n is held, and a whole calibration follows |
+| reset | rst_n asserted 300 ns after a strobe edge, an eq edge, an edge of the close and edge 81, and once with the clock stopped in the search. Every output is at its reset value 1 ps later and while rst_n is held, and a whole calibration follows |
 | stopped clock | stopped for 19 to 50 us in the wait, the search, the close and before VALID. The outputs stay put, and the code and VALID come right with the edges counted across the stop |
 | unknown outputs | from time zero under reset, after each release until the first strobe, and under rst_n asserted mid-search with the clock running and stopped, with cmp at x and then z |
 
-`signoff sim signoff/bandgap.toml logic --corner tt` on this tree gives failures = 0 over 188 calibrations (52328
-checks, five calibrations cut short by rst_n) and unknown_outputs = 0 over 2184 samples of the 13 output bits. The
+`signoff sim signoff/bandgap.toml logic --corner tt` on this tree gives failures = 0 over 188 calibrations (57072
+checks, five calibrations cut short by rst_n) and unknown_outputs = 0 over 1584 samples of the 13 output bits. The
 planted fault `tests/faults/logic_kept_bit_inverted.patch` keeps the bit under trial on a low comparator. In the copy
 that `signoff run signoff/bandgap.toml --only faults` patches with it, the bench counts 11149 failures. That run was
 stopped before its comparison run of every row on the clean tree had finished, so it gave no verdict on the faults
@@ -233,9 +240,9 @@ model in it. CMP_NOISE is an estimate, because ngspice devices make no noise in 
 model are the tt figures, rounded, except that Vos_amp and the step's TC default to zero, so that vos and LSB alone
 set the code in a logic bench.
 
-TAU matters for VALID. A step of 15.5 LSB at the input moves VREF by about 34 mV at close, and 16 cycles later it is
-still 3.7 mV from final (a scratch power-up at tt, where the tail's time constant was 5.6 us). This is open (see
-the design notes, section "Model").
+TAU matters for VALID. A step of 15.5 LSB at the input moves VREF by 34 to 43 mV at the close, and VREF's node then
+settles with 5.7 us at tt and 7.4 us at ss_hot, so the run phase is 34 cycles (see the design notes, section
+"Settling at VALID").
 
 ### Runs outside CI
 
@@ -245,7 +252,8 @@ calibration (sigma 1.45 mV) and -22.7 to +25.4 mV before it, 20 at ss_cold give 
 crossings of process, passives, supply and temperature that no locked corner covers, and power-ups from 1 us and
 1 ms supply ramps at the five corners. Every row holds there. The supply current, a row at typical only, reaches
 34.0 uA at ss with fast passives at 125 C. The runs and their figures are in the design notes
-(`doc/design_notes.rst`, section "Runs outside CI").
+(`doc/design_notes.rst`, section "Runs outside CI"). They were made with the earlier wait and run phases of 16
+cycles each and have not been repeated since.
 
 ### Resistor ratio
 
