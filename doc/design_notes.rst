@@ -164,7 +164,7 @@ Slow VREF with the filter capacitor
    started with VREF 4 % low. For a while the wait and run phases were 24 cycles each. Once the DAC took its
    reference from ``vflat`` (below) and the search grew to 40 cycles, 16 cycles each were enough again for a
    part without offset: VALID rose at 87 us with VREF within 0.31 mV of final (row ``valid_error``). A full-scale
-   correction needs a longer run, and the phases are now 6 and 34 cycles (section "Settling at VALID").
+   correction needs a longer run, and the phases are now 6 and 36 cycles (section "Settling at VALID").
 
 Systematic offset eating the trim range
    With MP2 at W 6 the amplifier's own offset was -0.4 to -0.9 mV (d1 sat below d2), so a planted +15.5 LSB ran
@@ -314,7 +314,7 @@ Where the time goes
    park's release, and the search does not read VREF. Most of the 16-cycle wait was therefore spent on a node that
    nothing in the search uses.
 
-Attempt 1, a wait of 6 cycles and a run of 34 (RTL, kept)
+Attempt 1, a wait of 6 cycles and a run of 34 (RTL, lengthened below)
    ``WAIT_LAST`` went from 15 to 5 and ``RUN_LAST`` from 15 to 33, with the phase counter widened to six bits.
    VALID moved from edge 76 to edge 84 (95 us). ``valid_error_mv`` became 0.12 and 0.17 mV at tt (-15.5 and +15.5
    steps), 0.32 and 0.36 mV at ss_cold, 0.44 and 0.82 mV at ss_hot, 0.03 and 0.08 mV at ff_hot, and 0.37 and
@@ -324,6 +324,15 @@ Attempt 1, a wait of 6 cycles and a run of 34 (RTL, kept)
    later than before, which is the cost, and ``valid_error`` 0.005 to 0.033 mV. ss_hot at +15.5 steps keeps only
    0.18 mV of margin. A smaller filter capacitor was not tried, because ``noise_wideband`` already reads up to 193 uV against
    200 uV.
+
+A run of 36 cycles for the crossings
+   The caloffset bench at the crossings (``make crossings`` with the 34-cycle run) read ``valid_error_mv`` 1.117
+   mV at ff with slow passives, 125 C and 1.98 V with +15.5 steps planted, the only value of 32 over the 1 mV
+   of ``cal_valid_error``. Slow passives lengthen VREF's time constant there. The run is now 36 cycles and VALID
+   rises at 97 us. The same crossings then gave 0.862 mV at that case and at most 0.363 mV elsewhere, with every
+   other row of the startup, caloffset and rsthold benches met and ``settle`` at 97.0 us (``signoff sim
+   crossings/crossings.toml startup caloffset rsthold`` at the eight crossings). Three microseconds of margin are
+   left on ``settle``. A 2 % slow clock would still give VALID at 98.7 us.
 
 The reset benches follow the new timing. rsthold holds rst_n low from 100 to 120 us, after VALID, and reads the
 supply current from 110 to 120 us. rstsearch now resets at 32.2 us, 4.2 us into the second trial, where the
@@ -340,7 +349,7 @@ Model
 VALID before VREF has settled after a large correction
    The model's settling term TAU (5.8 us at tt, 7.3 us at ss_cold and ff_cold, from R2 and Q3 on the 30 pF filter
    and the 2 pF load) showed that VALID, then 16 cycles after the close, came less than three time constants after
-   a step of up to 10.4 times the corrected offset. The run phase is now 34 cycles (section "Settling at VALID").
+   a step of up to 10.4 times the corrected offset. The run phase is now 36 cycles (section "Settling at VALID").
 
 Parameter overrides that Icarus ignores
    Icarus compiles an instance with an override of a parameter that the module does not declare, without a

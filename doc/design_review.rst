@@ -198,5 +198,6 @@ the design does about it, and the run that covers it. Rows and benches named her
        node settles with 5.7 to 7.4 us. Row ``valid_error`` saw only the offset-free part.
      - serious
      - The wait is 6 cycles instead of 16, because VG settles within 4 us and the search does not read VREF, and
-       the run is 34 cycles instead of 16. VALID rises at 95 us.
-     - Row ``cal_valid_error`` (±0.5 and ±15.5 steps) at every corner, row ``settle``.
+       the run is 36 cycles instead of 16. VALID rises at 97 us.
+     - Row ``cal_valid_error`` (±0.5 and ±15.5 steps) at every corner, row ``settle``; the caloffset bench at the
+       crossings (``make crossings``).

@@ -5,7 +5,7 @@
 // tied together and a 5-bit binary search sets trim from the comparator (8 cycles a bit, MSB first,
 // with the first stage equalized for the first cycle of each trial).
 // The output is then parked at the replica of VG for a cycle, the loop is closed, and valid rises
-// 34 cycles later.
+// 36 cycles later.
 module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -33,10 +33,11 @@ module cal_sar (
     localparam logic [5:0] STROBE      = 6'd6;
     localparam logic [5:0] DECIDE      = 6'd7;
 
-    // VG settles within 4 us of the park's release, but VREF's own node needs about 32 us after a
-    // full-scale correction to come within 1 mV (ss, 125 C). The wait is cut to keep VALID before 100 us.
+    // VG settles within 4 us of the park's release, but VREF's own node needs about 34 us after a
+    // full-scale correction to come within 1 mV (ff with slow passives, 125 C). The wait is cut to keep
+    // VALID before 100 us.
     localparam logic [5:0] WAIT_LAST   = 6'd5;
-    localparam logic [5:0] RUN_LAST    = 6'd33;
+    localparam logic [5:0] RUN_LAST    = 6'd35;
 
     state_t     state;
     logic [5:0] count;

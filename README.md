@@ -64,7 +64,7 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | vref | output | the reference; it drives gates only. Its output resistance is 168 to 215 kOhm (100 nA of DC load moves it by 17 to 22 mV), and a 30 pF filter capacitor sits inside. Up to 2 pF of external load |
 | clk | input | 1 MHz. It must run until VALID is high and may stop after that. A clock that stops during the search leaves the comparator and divider on (about 50 uA) with the loop open |
 | rst_n | input | low parks the amplifier output at the replica of VG and restarts calibration on release. It must stay low until VDD is within 1.62 to 1.98 V (a power-on reset's release); released during the ramp, the part calibrates at the wrong supply |
-| valid | output | high 34 cycles after the loop is closed |
+| valid | output | high 36 cycles after the loop is closed |
 | trim[4:0] | output | the code that calibration found (16 is no correction) |
 
 ### Calibration sequence
@@ -76,9 +76,9 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | hold | 2 | SW_HOLD opens, then SW_TIE ties the + input to a, Cc goes out, the comparator and divider go on |
 | search | 40 | 8 cycles a bit, MSB first: trial code with d1 tied to d2 (eq), six cycles of settling, strobe; a high comparator keeps the bit |
 | close | 2 | park on with SW_TIE and the comparator released; a cycle later Cc, SW_HOLD and park change on one edge |
-| run | | VALID rises 34 cycles later, once VREF's own node has settled; the code is held in flops |
+| run | | VALID rises 36 cycles later, once VREF's own node has settled; the code is held in flops |
 
-With rst_n released at 12 us, VALID rises at 95 us. The wait is short because VG settles within 4 us of the park's
+With rst_n released at 12 us, VALID rises at 97 us. The wait is short because VG settles within 4 us of the park's
 release and the search does not depend on VREF, which is still charging the filter capacitor then. The run is long
 because the close moves VREF by about ten times the correction (34 to 43 mV for 15.5 steps at tt and ss_hot), and
 VREF's node settles with a time constant of 5.7 us at tt and 7.4 us at ss_hot (design notes, section "Settling at
@@ -185,7 +185,7 @@ and 31. An offset of exactly -0.5 LSB gives code 15, for example, and a 64th of 
 | check | cases |
 |---|---|
 | code | 66 offsets from -24.3 to +24.1 LSB in uneven steps, each of the 33 half-step boundaries and a 64th of a step to either side, and each sign right after a full-scale code of the other |
-| schedule | every output at every rising edge after the release, against the RTL's phase lengths: hold at edge 6, tie, Cc out and the comparator at 7, five trials of 8 cycles from edge 8 (eq on the first cycle, the strobe on the last), park at 48, the close at 50 and VALID at 84 |
+| schedule | every output at every rising edge after the release, against the RTL's phase lengths: hold at edge 6, tie, Cc out and the comparator at 7, five trials of 8 cycles from edge 8 (eq on the first cycle, the strobe on the last), park at 48, the close at 50 and VALID at 86 |
 | order | tie, comp_en and cc_off only with hold, strobes only while tied and enabled and never with eq, VALID only in closed loop (at every change of an output). A cycle of park before hold falls, park and cc_off falling with hold, tie and comp_en low a cycle before it, and trim steady from the close onward |
 | VREF | after VALID, within half a step of the model's closed-loop VREF at the code found, and of the offset-free VREF for offsets inside the range |
 | reset | rst_n asserted 300 ns after a strobe edge, an eq edge, an edge of the close and edge 81, and once with the clock stopped in the search. Every output is at its reset value 1 ps later and while rst_n is held, and a whole calibration follows |
@@ -241,7 +241,7 @@ model are the tt figures, rounded, except that Vos_amp and the step's TC default
 set the code in a logic bench.
 
 TAU matters for VALID. A step of 15.5 LSB at the input moves VREF by 34 to 43 mV at the close, and VREF's node then
-settles with 5.7 us at tt and 7.4 us at ss_hot, so the run phase is 34 cycles (see the design notes, section
+settles with 5.7 us at tt and 7.4 us at ss_hot, so the run phase is 36 cycles (see the design notes, section
 "Settling at VALID").
 
 ### Runs outside CI
