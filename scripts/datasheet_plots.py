@@ -53,16 +53,33 @@ def save(figure, path):
 
 # curves at every corner
 
-def vref_over_temperature(run, out):
+def corner_curves(run, out, bench, wave, scale, xlabel, ylabel, png, mark_hz=None):
+    """One curve a corner from a two-column wrdata file of the bench, on linear, semilog or log-log axes."""
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    draw = {"linear": axis.plot, "semilogx": axis.semilogx, "loglog": axis.loglog}[scale]
     for corner in CORNERS:
-        rows = read_columns(run / "tc" / corner / "vref_temp.txt", 2)
-        axis.plot(column(rows, 0), column(rows, 1), label=corner)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("VREF (V)")
-    axis.grid(True, alpha=0.3)
+        rows = read_columns(run / bench / corner / wave, 2)
+        draw(column(rows, 0), column(rows, 1), label=corner)
+    if mark_hz is not None:
+        axis.axvline(mark_hz, color="0.6", linewidth=0.8)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, ncol=2)
-    save(figure, out / "vref_temp.png")
+    save(figure, out / png)
+
+
+def vref_over_temperature(run, out):
+    corner_curves(run, out, "tc", "vref_temp.txt", "linear", "temperature (C)", "VREF (V)", "vref_temp.png")
+
+
+def supply_rejection(run, out):
+    corner_curves(run, out, "psrr", "psrr.txt", "semilogx", "frequency (Hz)", "PSRR (dB)", "psrr.png", mark_hz=10e3)
+
+
+def noise_density(run, out):
+    corner_curves(run, out, "noise", "noise_density.txt", "loglog", "frequency (Hz)", "VREF noise (nV/rtHz)",
+                  "noise.png")
 
 
 def loop_gain(run, out):
@@ -78,31 +95,6 @@ def loop_gain(run, out):
         axis.grid(True, which="both", alpha=0.3)
     gain.legend(fontsize=8, ncol=2)
     save(figure, out / "loop_gain.png")
-
-
-def supply_rejection(run, out):
-    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    for corner in CORNERS:
-        rows = read_columns(run / "psrr" / corner / "psrr.txt", 2)
-        axis.semilogx(column(rows, 0), column(rows, 1), label=corner)
-    axis.axvline(10e3, color="0.6", linewidth=0.8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8, ncol=2)
-    save(figure, out / "psrr.png")
-
-
-def noise_density(run, out):
-    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    for corner in CORNERS:
-        rows = read_columns(run / "noise" / corner / "noise_density.txt", 2)
-        axis.loglog(column(rows, 0), column(rows, 1), label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VREF noise (nV/rtHz)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8, ncol=2)
-    save(figure, out / "noise.png")
 
 
 # mismatch samples, from the run's table of values
