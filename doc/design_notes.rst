@@ -366,33 +366,39 @@ A DC servo that carried the divider's noise
 Runs outside CI
 ---------------
 
-These runs use the circuit as committed (eight cycles a bit, eq), with the three drawn leaves extracted, and are
-repeated with the make targets named. Nothing in them gates CI. They were made with wait and run phases of 16
-cycles each and have not been repeated with 6 and 34 (section "Settling at VALID").
+These runs use the circuit as committed, with the three drawn leaves extracted, and are repeated with the make
+targets named. Nothing in them gates CI. The loop, line and trimstep benches at the crossings ran with the
+34-cycle run phase, which none of them reads. Every other run here used the wait of 6 cycles and the run of 36.
 
 Crossings (``make crossings``, ``crossings/crossings.toml``)
    The startup, loop, line, trimstep, caloffset and rsthold benches ran at eight crossings that no locked corner
    covers: ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with typical passives at -40 C and 1.98 V, tt with
    slow passives at -40 C and 1.98 V, ss with fast passives at -40 C and at 125 C (1.62 V), and ff with slow
-   passives at 125 C and 1.98 V and at -40 C and 1.62 V. Every row was met: VREF 1.2318 to 1.2393 V, line at most
-   0.86 mV (1.81 mV at code 31), phase margin 63.1 degrees or more, settling 87.0 us, residual at most 0.67 LSB
-   (±0.5, ±12 and ±15.5 steps), VREF at most 1.2617 V through the held reset, VALID within 0.51 mV of final, trim
-   step flat within 2.03 % with a span of 4.17 mV or more. The supply current row, which applies at typical
-   only, read 33.2 uA at ff, 125 C, 1.62 V and 34.0 uA at ss with fast passives at 125 C (17.2 to 34.0 uA over
-   the crossings).
+   passives at 125 C and 1.98 V and at -40 C and 1.62 V. Every row was met: VREF 1.2324 to 1.2381 V, line at most
+   0.86 mV (1.81 mV at code 31), phase margin 63.1 degrees or more, settling 97.0 us, residual at most 0.67 LSB
+   (±0.5, ±12 and ±15.5 steps), VREF at VALID within 0.86 mV of final with offsets planted and within 0.08 mV
+   without, VREF at most 1.2612 V through the held reset, trim step flat within 2.03 % with a span of 4.17 mV or
+   more. The supply current row, which applies at typical only, read 33.2 uA at ff, 125 C, 1.62 V and 34.0 uA at
+   ss with fast passives at 125 C (17.2 to 34.0 uA over the crossings).
 
 Supply ramps (``make crossings``, ramp bench)
-   Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners: VALID 77 us after the
+   Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners: VALID 87 us after the
    ramp's end, VREF 1.2331 to 1.2382 V, the same codes and residuals as the 10 us ramp (at most 0.46 LSB), and
-   VREF at most 1.2577 V after the ramp. An earlier 1 ms run at ff_hot reported VALID during the ramp: its ratio
+   VREF at most 1.2563 V after the ramp. An earlier 1 ms run at ff_hot reported VALID during the ramp: its ratio
    measure (VALID over VDD) tripped while VDD was a few millivolts and leakage held VALID at a share of it. The
    bench now measures VALID against half the final supply.
 
 Mismatch on other seeds (``make mc100``)
-   100 samples at tt (seed 1001): after calibration 0.01 to 7.33 mV from the mismatch-free part (sigma 1.45 mV),
-   before it -22.7 to +25.4 mV, codes 6 to 24. 20 samples at ss_cold (seed 2001): 0.15 to 6.78 mV (sigma 2.11
-   mV). 20 samples at ff_cold (seed 3001): 0.39 to 5.16 mV (sigma 1.38 mV). The row of 12 mV applies at 27 C;
+   100 samples at tt (seed 1001): after calibration 0.00 to 7.36 mV from the mismatch-free part (sigma 1.45 mV),
+   before it -22.7 to +25.4 mV, codes 6 to 24. 20 samples at ss_cold (seed 2001): 0.05 to 7.14 mV (sigma 2.15
+   mV). 20 samples at ff_cold (seed 3001): 0.31 to 4.92 mV (sigma 1.36 mV). The row of 12 mV applies at 27 C;
    before the bit timing was lengthened the ss_cold set had one sample at 12.25 mV (see below).
+
+Calibration records on the model (``make model-records``)
+   The SAR's RTL around the model with the tt parameters and 36 uV of decision noise: planted offsets over 1.5
+   times the DAC range end within 2.18 mV of the ideal part wherever the code is 1 to 30, offsets of up to 15 steps
+   calibrated at -40, 27 or 125 C drift by at most 1.40 mV against the offset-free part over temperature, and 500
+   Gaussian offsets (sigma 1.15 mV) give an error sigma of 0.95 mV, worst 2.39 mV.
 
 A missed bit at ss_cold under mismatch
    In the first 20 mismatch samples at ss_cold (``make mc100``, seed 2001) one sample ended 12.25 mV from the

@@ -262,14 +262,14 @@ A silent comparator would leave at most half a step, 1.49 mV at VREF; the decisi
 
 ### Runs outside CI
 
-`make mc100` draws mismatch on seeds that CI does not use: 100 samples at tt give 0.01 to 7.33 mV after
-calibration (sigma 1.45 mV) and -22.7 to +25.4 mV before it, 20 at ss_cold give 0.15 to 6.78 mV, and 20 at ff_cold
-0.39 to 5.16 mV. `make crossings` runs the startup, loop, line, trimstep, caloffset and rsthold benches at eight
+`make mc100` draws mismatch on seeds that CI does not use: 100 samples at tt give 0.00 to 7.36 mV after
+calibration (sigma 1.45 mV) and -22.7 to +25.4 mV before it, 20 at ss_cold give 0.05 to 7.14 mV, and 20 at ff_cold
+0.31 to 4.92 mV. `make crossings` runs the startup, loop, line, trimstep, caloffset and rsthold benches at eight
 crossings of process, passives, supply and temperature that no locked corner covers, and power-ups from 1 us and
-1 ms supply ramps at the five corners. Every row holds there. The supply current, a row at typical only, reaches
-34.0 uA at ss with fast passives at 125 C. The runs and their figures are in the design notes
-(`doc/design_notes.rst`, section "Runs outside CI"). They were made with the earlier wait and run phases of 16
-cycles each and have not been repeated since.
+1 ms supply ramps at the five corners. Every row holds there, with VREF at VALID at most 0.86 mV from final (ff with
+slow passives, 125 C, +15.5 steps). The supply current, a row at typical only, reaches 34.0 uA at ss with fast
+passives at 125 C. The runs and their figures are in the design notes (`doc/design_notes.rst`, section "Runs
+outside CI").
 
 ### Resistor ratio
 
