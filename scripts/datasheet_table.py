@@ -25,6 +25,8 @@ ROWS = (
     ("reset_hold_current", "Supply current with rst_n held low"),
     ("reset_hold_vref_max", "Highest VREF through a held reset and recalibration"),
     ("psrr", "PSRR at 10 kHz"),
+    ("output_resistance", "Output resistance at VREF"),
+    ("load_shift", "VREF change under 100 nA of DC load"),
     ("noise_wideband", "Output noise, 10 Hz to 1 MHz"),
     ("trim_span", "Offset correction span about code 16"),
     ("trim_step_flatness", "Trim step change over temperature"),
@@ -37,8 +39,6 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 
 # figures that no row judges, read from each corner's run log: bench, figure, words, unit
 FIGURES = (
-    ("load", "rout_kohm", "Output resistance at VREF", "kOhm"),
-    ("load", "load_100na_mv", "VREF change under 100 nA of DC load", "mV"),
     ("noise", "spot_1k_nv", "Output noise density at 1 kHz", "nV/rtHz"),
     ("noise", "noise_0p1_10_uv", "Output noise, 0.1 to 10 Hz", "uV rms"),
     ("loop", "ugf_hz", "Loop unity-gain frequency", "Hz"),
