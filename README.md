@@ -86,13 +86,13 @@ VALID"). Row `cal_valid_error` holds VREF at VALID within 1 mV of final at the e
 
 ## Results
 
-The figures below come from `signoff run signoff/bandgap.toml` on this tree, every corner, with the three drawn core
-leaves (`bg_qarray`, `bg_rarray`, `amp_pair`) simulated from their extracted layouts (Magic, capacitance only) and
-every other block from its schematic. The nets between blocks, which no layout draws yet, keep their estimated wire
-loads in `bandgap_analog`. Signoff reports the figures as "on the schematic" because not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot
-(1.98 V, 125 C) and ff_cold (ff with slow passives, 1.98 V, -40 C). The rows that depend on the calibration sequence
-(startup, caloffset, rstsearch and rsthold) come from `signoff sim` of those benches at the five corners, run after
-the wait and run phases last changed.
+The figures below come from the clean-clone CI run of this tree (`.ci/run`, which runs `signoff run
+signoff/bandgap.toml` at every corner), with the three drawn core leaves (`bg_qarray`, `bg_rarray`, `amp_pair`)
+simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic. The nets
+between blocks, which no layout draws yet, keep their estimated wire loads in `bandgap_analog`. Signoff reports the
+figures as "on the schematic" because not every block is drawn. The model's figure compares the model with that
+same netlist. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V,
+125 C) and ff_cold (ff with slow passives, 1.98 V, -40 C). The run ended in SIGNOFF PASS.
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
@@ -100,15 +100,23 @@ the wait and run phases last changed.
 | VREF at every corner (startup) | 1.17 to 1.27 V | 1.2331 to 1.2382 V | ff_cold | met |
 | box TC, -40 to 125 C, trim 16 (tc) | ≤ 80 ppm/C | 22.7 to 25.2 ppm/C | ff_cold | met |
 | TC at typical, stretch (tc) | ≤ 40 ppm/C | 22.8 ppm/C | tt | met |
-| mismatch, 20 seeds, after calibration (mc) | ≤ 12 mV | 0.04 to 8.17 mV | tt sample 11 | met |
-| mismatch before calibration, printed beside (mc) | none | -22.7 to +22.0 mV | tt | printed |
-| line, 1.62 to 1.98 V at -40 and 125 C (line) | ≤ 3 mV | 0.03 to 0.67 mV | ss, -40 C | met |
-| loop phase margin, 2 pF on VREF (loop) | ≥ 50° | 64.5 to 88.4° | ff_hot | met |
-| settling from a 10 us ramp (startup) | ≤ 100 us | 95.0 us | every corner | met |
+| mismatch, 20 seeds, after calibration (mc) | ≤ 12 mV | 0.04 to 8.27 mV | tt sample 11 | met |
+| mismatch before calibration, printed beside (mc) | none | -22.5 to +22.1 mV | tt | printed |
+| line, 1.62 to 1.98 V at -40 and 125 C (line) | ≤ 3 mV | 0.05 to 0.67 mV | ss, -40 C | met |
+| loop phase margin, 2 pF on VREF (loop) | ≥ 50° | 64.4 to 88.4° | ff_hot | met |
+| settling from a 10 us ramp (startup) | ≤ 100 us | 97.0 us | every corner | met |
 | supply current, clock stopped (startup) | ≤ 32 uA | 23.8 uA | tt | met |
 | PSRR at 10 kHz, stretch (psrr) | ≥ 55 dB | 49.8 to 60.0 dB | ss_cold | **unmet** at ss_cold and ff_cold |
-| model against transistors, -40 to 125 C (model) | ≤ 2 mV | 0.55 mV | tt | met (model bench alone) |
-| SAR bench, reset test, OpenROAD flow | | not built | | **open** |
+| model against transistors, -40 to 125 C, codes 4, 16, 28 (model) | ≤ 2 mV | 0.55 mV | tt | met |
+| SAR bench failures (logic) | 0 | 0 | | met |
+| unknown outputs after reset (logic) | 0 | 0 | | met |
+| routing violations (flow) | 0 | 0 | | met |
+| setup slack, slow library, 5 % derate (flow) | ≥ 0 ns | 246.61 ns | | met |
+| hold slack, fast library, 5 % derate (flow) | ≥ 0 ns | 0.187 ns | | met |
+
+The planted faults (`signoff run` faults check) were all caught: the DAC's flat reference resistor typed a tenth of its
+length (`trim_step_flatness`), a VREF mirror branch one unit short (`tc`, which moves the model's mirror ratio) and the
+SAR keeping its bit on the wrong comparator sense (`logic_bench`).
 
 Rows of our own, for the design review's findings (every corner):
 
@@ -116,14 +124,14 @@ Rows of our own, for the design review's findings (every corner):
 |---|---|---|---|
 | `cal_offset_residual` (caloffset, -15.5, -0.5, +0.5, +15.5 LSB planted) | ≤ 1 LSB | 0.01 to 0.51 LSB | ss_hot |
 | `cal_offset_corners` (caloffset, ±12 LSB) | ≤ 1 LSB | 0.005 to 0.48 LSB | ff_hot |
-| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.002 to 0.82 mV | ss_hot, +15.5 LSB |
+| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.001 to 0.62 mV | ss_hot, +15.5 LSB |
 | `cal_close_vref` (caloffset) | 1.17 to 1.27 V | 1.2328 to 1.2402 V | |
 | `cal_close_current` (caloffset) | ≥ 5 uA | 17.4 to 33.9 uA | ss_cold |
 | `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 1.054 to 1.182 V | ss_cold |
 | `reset_search_residual` (rstsearch) | ≤ 1 LSB | 0.005 to 0.28 LSB | tt |
 | `reset_hold_vref_max` (rsthold, 20 us of held reset after VALID) | ≤ 1.30 V | 1.247 to 1.256 V | ff_hot |
 | `reset_hold_current` (rsthold) | ≤ 32 uA | 12.6 to 27.8 uA | ff_hot |
-| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.005 to 0.033 mV | ff_cold |
+| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.003 to 0.025 mV | ff_cold |
 | `line_codes` (line at codes 0 and 31, -40 and 125 C) | ≤ 3 mV | 0.14 to 1.58 mV | ss, -40 C, code 31 |
 | `trim_step_flatness` (trimstep, -40 to 125 C) | ≤ 4 % | 0.64 to 2.06 % | ff_hot |
 | `trim_span` (trimstep, smaller side about code 16) | ≥ 3.9 mV | 4.17 to 4.54 mV | ff_cold |
@@ -133,7 +141,8 @@ Rows of our own, for the design review's findings (every corner):
 
 The noise bench also prints 1.25 to 1.54 uV/√Hz at 1 kHz and 75 to 100 uV rms from 0.1 to 10 Hz, all from `.noise`
 in closed loop. The trim step is 0.29 mV at tt (0.28 to 0.30 mV over the corners), so 15.5 steps cover ±3.9 mV with
-the amplifier's own offset (within ±0.3 mV) to spare.
+the amplifier's own offset (within ±0.3 mV) to spare. The datasheet (`doc/datasheet.rst`) gives the same figures as
+min, typical and max with the load and noise figures beside them.
 
 Whatever is not met or not built is listed in `signoff/pending`, which CI prints first.
 
@@ -164,12 +173,12 @@ the figures that the `flow` bench judges.
 | row | limit | result | worst corner |
 |---|---|---|---|
 | `flow_violations` | 0 | 0 | |
-| `flow_setup` | ≥ 0 ns | 246.56 ns (248.30 ns at fast) | slow |
-| `flow_hold` | ≥ 0 ns | 0.194 ns (0.842 ns at slow) | fast |
+| `flow_setup` | ≥ 0 ns | 246.61 ns (248.31 ns at fast) | slow |
+| `flow_hold` | ≥ 0 ns | 0.187 ns (0.820 ns at slow) | fast |
 
-These come from `signoff sim signoff/bandgap.toml flow --corner tt` on this tree, which took about 100 s on one core.
-The setup figure is the output budget of `park`, which must settle within the first 250 ns of its cycle; the
-logic itself has 994 ns of slack from register to register.
+These come from the flow bench of the clean-clone CI run of this tree; the flow alone takes about 100 s on one core.
+The setup figure is the output budget of `park`, which must settle within the first 250 ns of its cycle. The next
+path in the flow's final report, the recovery of rst_n at the flops, has 898.7 ns.
 
 ### Logic bench
 
@@ -192,12 +201,10 @@ and 31. An offset of exactly -0.5 LSB gives code 15, for example, and a 64th of 
 | stopped clock | stopped for 19 to 50 us in the wait, the search, the close and before VALID. The outputs stay put, and the code and VALID come right with the edges counted across the stop |
 | unknown outputs | from time zero under reset, after each release until the first strobe, and under rst_n asserted mid-search with the clock running and stopped, with cmp at x and then z |
 
-`signoff sim signoff/bandgap.toml logic --corner tt` on this tree gives failures = 0 over 188 calibrations (57072
-checks, five calibrations cut short by rst_n) and unknown_outputs = 0 over 1584 samples of the 13 output bits. The
-planted fault `tests/faults/logic_kept_bit_inverted.patch` keeps the bit under trial on a low comparator. In the copy
-that `signoff run signoff/bandgap.toml --only faults` patches with it, the bench counts 11149 failures. That run was
-stopped before its comparison run of every row on the clean tree had finished, so it gave no verdict on the faults
-check.
+The logic bench of the clean-clone CI run gives failures = 0 over 188 calibrations (57808 checks, five
+calibrations cut short by rst_n) and unknown_outputs = 0 over 1584 samples of the 13 output bits. The planted fault
+`tests/faults/logic_kept_bit_inverted.patch` keeps the bit under trial on a low comparator. In the copy that the
+same run's faults check patches with it, the bench counts 14829 failures, and the fault is caught.
 
 ### The real-number model
 
@@ -233,10 +240,11 @@ closed-loop sweep.
 | TAU | R2 plus Q3's emitter resistance on the filter capacitor and 2 pF | 5.79 us |
 | CMP_NOISE | `.noise` of the amplifier and the comparator's preamplifier in the search state, 25 kHz to 1 GHz | 36 uV (0.12 steps) |
 
-With the bench run alone, `err_mv` is 0.55 mV at tt (0.20, 0.06 and 0.55 mV at codes 4, 16 and 28), 0.86 mV at
-ss_cold and ss_hot, 0.51 mV at ff_hot and 0.45 mV at ff_cold. The row holds at tt only. The decision noise is 0.12
-steps at tt and at most 0.15 steps at the other corners. The whole `signoff run` has not been repeated with the
-model in it. CMP_NOISE is an estimate, because ngspice devices make no noise in a transient. The defaults of the
+In the clean-clone CI run `err_mv` is 0.55 mV at tt (0.20, 0.06 and 0.55 mV at codes 4, 16 and 28), and the
+decision noise is 0.12 steps. The row holds at tt only, so CI runs the bench there alone. Run by itself at the
+other corners (`make model CORNER=...`), the bench gave 0.86 mV at ss_cold and ss_hot, 0.51 mV at ff_hot and
+0.45 mV at ff_cold, with at most 0.15 steps of decision noise. CMP_NOISE is an estimate, because ngspice devices
+make no noise in a transient. The defaults of the
 model are the tt figures, rounded, except that Vos_amp and the step's TC default to zero, so that vos and LSB alone
 set the code in a logic bench.
 
@@ -308,4 +316,5 @@ make test
 
 `make sim BENCH=startup CORNER=tt` runs one bench at one corner, and `make demo` plots a power-up at tt into
 `build/demo/powerup.png` (it needs matplotlib: `pip install ".[plot]"`). `make crossings` and `make mc100` run the
-studies above. `.ci/run` installs what CI needs and runs `make test`. CI_TIME
+studies above. `.ci/run` installs what CI needs and runs `make test`. On a clean clone of this tree it took 29
+minutes (1728 s) on this machine's 8 cores.
