@@ -119,12 +119,12 @@ def limit_text(low, high, stretch):
     elif high is not None:
         text = f"≤ {high:g}"
     else:
-        text = "printed"
+        return "none, printed"
     return f"{text} (stretch)" if stretch else text
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.5g}"
 
 
 def summary(entries):

@@ -1,0 +1,235 @@
+gatecal-bandgap datasheet
+=========================
+
+gatecal-bandgap is a 1.2 V bandgap reference for the ADC and brown-out monitor of a SKY130 microcontroller. It
+runs from 1.62 to 1.98 V and from -40 to 125 C. The part gets no tester trim, so at every power-up it measures the
+offset of its own error amplifier, nulls it with a 5-bit current DAC found by a SAR search, closes its loop and
+raises VALID 85 us after rst_n is released.
+
+The core is the three-branch op-amp-loop bandgap. Matched PMOS sources feed Q1, Q2 (eight times Q1's area) through
+R1, and Q3 through R2, so that
+
+   VREF = VBE3 + (R2/R1) · VT · ln 8,  with R2/R1 = 39/4.
+
+An input offset Vos of the amplifier reaches VREF multiplied by R2/R1 + 1/ln 8, about 10.2, so 1 mV of offset
+would move VREF by 10 mV. A trim step is about 0.29 mV at the input (3 mV at VREF), and calibration leaves at
+most half a step of a silent comparator's offset, plus what its noise adds (see the calibration records below).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - vref
+     - output
+     - the reference, for gate loads only (see "VREF's load" below)
+   * - clk
+     - input
+     - 1 MHz calibration clock, needed until VALID is high
+   * - rst_n
+     - input
+     - low holds the part in reset; its release starts a calibration
+   * - valid
+     - output
+     - high once the loop is closed and VREF has settled
+   * - trim[4:0]
+     - output
+     - the code that calibration found (16 is no correction)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Max
+   * - Supply, VDD
+     - 1.62 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 125 C
+   * - Clock frequency during calibration (a slower clock stretches the sequence, which is counted in cycles)
+     -
+     - 1 MHz
+   * - External capacitance on vref
+     -
+     - 2 pF
+   * - DC load on vref
+     -
+     - gate leakage only
+
+Characteristics
+---------------
+
+The table is generated from the release run of this tree (``signoff run signoff/bandgap.toml --release``) at the
+five corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, slow passives), ss_hot (1.62 V, 125 C, slow passives), ff_hot (1.98 V, 125 C, fast
+passives) and ff_cold (1.98 V, -40 C, slow passives). Min and max are taken over every corner, and over every
+temperature, code and sample that a row runs. In that run the three drawn core leaves (``bg_qarray``,
+``bg_rarray`` and ``amp_pair``) are simulated from their extracted layouts and every other block from its
+schematic, which signoff reports as "schematic" because not every block is drawn. The model row compares the
+real-number model with that same netlist.
+
+.. include:: characteristics.rst
+
+The calibration logic is judged in the same run. ``cal_sar`` passes its self-checking bench around the model and
+its reset test in Icarus, and the stock OpenROAD flow routes it on sky130_fd_sc_hd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic and flow
+     - Result
+     - Limit
+   * - SAR bench failures (codes across and beyond the range, phase order, VALID timing, reset in the search,
+       a stopped clock)
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Routing violations
+     - 0
+     - 0
+   * - Setup slack, slow library (ss, -40 C, 1.60 V), 5 % derate
+     - 246.6 ns
+     - ≥ 0
+   * - Hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate
+     - 0.19 ns
+     - ≥ 0
+
+The flow's corners are the nearest sky130_fd_sc_hd libraries that the PDK provides, since it has none at 125 C or
+at 1.62 and 1.98 V.
+
+Curves
+------
+
+VREF over temperature at trim code 16 (``tc`` bench, the five corners, extracted core):
+
+.. image:: vref_temp.png
+
+Calibrated and uncalibrated error under mismatch (``mc`` bench, 20 fixed-seed samples at tt):
+
+.. image:: mismatch.png
+
+Loop gain and phase with 2 pF on VREF (``loop`` bench, Tian's two injections at the amplifier output):
+
+.. image:: loop_gain.png
+
+Supply rejection (``psrr`` bench) and output noise density (``noise`` bench, ``.noise`` in closed loop):
+
+.. image:: psrr.png
+
+.. image:: noise.png
+
+The drawn core (``bg_rarray``, ``bg_qarray`` and ``amp_pair``, from ``layout/core.tcl``):
+
+.. image:: core_layout.png
+
+Power-up
+--------
+
+The power-up below is the ``startup`` bench at tt: a 10 us supply ramp, rst_n released at 12 us and the SAR acting
+in Icarus through d_cosim. VALID rises at 97 us. The close moves VREF by about ten times the offset
+it corrects, and VREF's node settles with a time constant of 5.7 us at tt (7.4 us at slow, hot), so the run phase
+is long enough for a full-scale correction to come within 1 mV of final before VALID.
+
+.. image:: powerup_tt.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clock cycles
+     - What happens
+   * - reset
+     - while rst_n is low
+     - the amplifier output, and VG through the hold switch, sit at a replica of the working VG, so VREF stays
+       near its final value
+   * - wait
+     - 6
+     - park is released after two cycles and VG settles at trim 16
+   * - hold
+     - 2
+     - the PMOS gates are held, both amplifier inputs are tied to Q1's emitter, the Miller capacitor goes out and
+       the comparator and its mid-supply divider go on
+   * - search
+     - 40
+     - five trials of eight cycles, MSB first; a high comparator keeps the bit
+   * - close
+     - 2
+     - the amplifier output is parked at the replica of VG for a cycle, then the loop closes with the output
+       where VG already is
+   * - run
+     - 36, then for good
+     - VREF settles on its filter capacitor, then VALID rises; the comparator and divider are off and the code is
+       held
+
+Application notes
+-----------------
+
+rst_n must come from the power-on reset and stay low until VDD is within 1.62 to 1.98 V. A release during the supply
+ramp calibrates at the wrong supply. While rst_n is low the
+reference stays near its value (``reset_hold_vref_max``), so a brown-out monitor fed by VREF does not trip on it.
+
+clk must run until VALID is high, and may stop after that. A clock that stops during the search leaves the
+comparator and divider on, with the loop open. The design review's runs gave 46 to 53 uA in that state.
+
+VREF is the drain of a PMOS source, so it is a high-impedance node (``output_resistance`` above, 185 kOhm at tt). It
+is meant for gates, such as an ADC's reference buffer or a comparator. A DC load of 100 nA moves it by 17 to 22 mV
+(``load_shift``). A buffered 1.0 V output for resistive loads is planned as a later mode.
+
+A 30 pF MIM capacitor on VREF, inside the part, sets the noise bandwidth together with the output resistance. Up
+to 2 pF more may be added outside; the loop's phase margin is checked with that load.
+
+The trim code is read out for test and for the monitor's own use. A code of 0 or 31 means the offset reached the
+end of the DAC range (±3.9 mV at the input), and the residual is then larger than half a step.
+
+Calibration records from the model
+----------------------------------
+
+Calibration over the whole offset range takes too long on transistors, so these records run the SAR's RTL around
+the real-number model in Icarus (``make model-records``). The model's parameters come from its block runs at tt,
+and its comparator has Gaussian decision noise of 36 uV rms (0.12 steps), which is an estimate from ``.noise`` of
+the amplifier and the comparator's preamplifier as they stand in the search, because ngspice's devices are silent
+in a transient. An ideal part is the same model with the amplifier's own offset cancelled and the trim at 16.
+
+.. image:: model_calibration.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Result
+   * - Planted offsets from -7.0 to +7.0 mV in quarter steps (1.5 times the DAC range, both signs), at 27 C
+     - within 2.18 mV of the ideal part wherever the code is between 1 and 30; beyond about ±4.5 mV the code
+       stays at 0 or 31 and the error grows by 10.2 mV per mV of offset
+   * - Offsets of ±3, ±6, ±12 and ±15 steps calibrated at -40, 27 and 125 C, code held, swept from -40 to 125 C
+     - box TC 22.2 to 27.0 ppm/C, and VREF less the offset-free part's spreads by at most 1.40 mV over
+       temperature (the trim step's own coefficient of 189 ppm/K times the correction)
+   * - 500 Gaussian offsets, sigma 1.15 mV, at 27 C
+     - error from the ideal part: mean 0.00 mV, sigma 0.95 mV, worst 2.39 mV; no part at code 0 or 31
+
+The decision noise widens the residual beyond the half step (1.49 mV at VREF) that a silent comparator would
+leave.
+
+Limits not met
+--------------
+
+Supply rejection at 10 kHz, a stretch row of 55 dB, reads 49.8 dB at ss_cold and 54.9 dB at ff_cold (it is met
+at tt, ss_hot and ff_hot). The supply reaches VREF mainly through an offset of the amplifier that moves with VDD.
+The first stage's drains sit up to 27 mV apart at ss_cold, and the short lvt pair's output conductance turns that
+into about 220 uV/V at the input. Three repairs of the second stage's mirror ratio were tried and each cost
+another row (the hot corners' rejection, 10 degrees of phase margin, or VREF's error at VALID). A cascoded or
+longer input pair is the next step, and it needs the amplifier pair redrawn. The design notes (section "Supply
+rejection") give the figures of each attempt.
