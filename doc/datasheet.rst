@@ -233,3 +233,6 @@ into about 220 uV/V at the input. Three repairs of the second stage's mirror rat
 another row (the hot corners' rejection, 10 degrees of phase margin, or VREF's error at VALID). A cascoded or
 longer input pair is the next step, and it needs the amplifier pair redrawn. The design notes (section "Supply
 rejection") give the figures of each attempt.
+
+Every other limit of the specification is met at the five corners. The release run of both sign-off
+configurations passes, with the supply rejection row printed as missed.

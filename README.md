@@ -144,7 +144,10 @@ in closed loop. The trim step is 0.29 mV at tt (0.28 to 0.30 mV over the corners
 the amplifier's own offset (within ±0.3 mV) to spare. The datasheet (`doc/datasheet.rst`) gives the same figures as
 min, typical and max with the load and noise figures beside them.
 
-Whatever is not met or not built is listed in `signoff/pending`, which CI prints first.
+Whatever is not met or not built is listed in `signoff/pending`, which CI prints first. It holds one item, the
+stretch row `psrr` at ss_cold and ff_cold, with its best figure and the three repairs that were tried (design notes,
+section "Supply rejection"). A stretch row gates nothing, so `signoff run --release` ends in SIGNOFF PASS on both
+configurations of this tree with that row printed as missed.
 
 ### The drawn core
 
