@@ -9,35 +9,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from plot_powerup import WaveError, read_columns  # noqa: E402
 from plot_powerup import plot as plot_powerup  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 SIZE = (6, 3.6)
 DPI = 100
-
-
-class PlotError(RuntimeError):
-    pass
-
-
-def read_columns(path, count):
-    """The rows of a wrdata file as lists of floats, each with exactly count columns."""
-    if not path.is_file():
-        raise PlotError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number in {line!r}") from None
-        if len(values) != count:
-            raise PlotError(f"{path}:{number}: expected {count} columns, got {len(values)}")
-        rows.append(values)
-    if not rows:
-        raise PlotError(f"{path}: no points")
-    return rows
 
 
 def column(rows, index):
@@ -102,11 +79,11 @@ def loop_gain(run, out):
 def mismatch_values(run, row):
     path = run / "values.csv"
     if not path.is_file():
-        raise PlotError(f"{path}: missing")
+        raise WaveError(f"{path}: missing")
     with path.open(newline="") as handle:
         values = [float(line["value"]) for line in csv.DictReader(handle) if line["row"] == row]
     if not values:
-        raise PlotError(f"{path}: no values of row {row}")
+        raise WaveError(f"{path}: no values of row {row}")
     return values
 
 
@@ -134,7 +111,7 @@ def main():
     try:
         for plot in (vref_over_temperature, loop_gain, supply_rejection, noise_density, mismatch):
             plot(run, out)
-    except PlotError as error:
+    except WaveError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
 

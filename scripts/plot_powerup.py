@@ -11,26 +11,33 @@ import matplotlib.pyplot as plt  # noqa: E402
 COLUMNS = ("vdd", "vref", "valid", "trim0", "trim1", "trim2", "trim3", "trim4")
 
 
-def read_wave(path):
+class WaveError(RuntimeError):
+    pass
+
+
+def read_columns(path, count):
+    """The rows of a wrdata file as lists of floats, each with exactly count columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: missing")
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
             continue
         try:
-            values = [float(field) for field in fields]
+            values = [float(field) for field in line.split()]
         except ValueError:
-            raise SystemExit(f"{path}:{number}: not a number in {line!r}") from None
-        if len(values) != len(COLUMNS) + 1:
-            raise SystemExit(f"{path}:{number}: expected {len(COLUMNS) + 1} columns, got {len(values)}")
+            raise WaveError(f"{path}:{number}: not a number in {line!r}") from None
+        if len(values) != count:
+            raise WaveError(f"{path}:{number}: expected {count} columns, got {len(values)}")
         rows.append(values)
     if not rows:
-        raise SystemExit(f"{path}: no samples")
+        raise WaveError(f"{path}: no points")
     return rows
 
 
 def plot(wave, png):
-    rows = read_wave(wave)
+    rows = read_columns(wave, len(COLUMNS) + 1)
     time_us = [row[0] * 1e6 for row in rows]
     signals = {name: [row[index + 1] for row in rows] for index, name in enumerate(COLUMNS)}
     code = [
@@ -60,7 +67,11 @@ def main():
     parser.add_argument("wave")
     parser.add_argument("png")
     args = parser.parse_args()
-    plot(args.wave, args.png)
+    try:
+        plot(args.wave, args.png)
+    except WaveError as error:
+        print(f"plot_powerup: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
