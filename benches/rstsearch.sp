@@ -9,7 +9,7 @@
 .include $ROOT/benches/include/powerup.sp
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/cal_sar.vvp"]
 
-* reset while the second trial settles, with the output at the top rail
+* reset while the second trial settles, with the output high (0.62 to 0.73 of VDD)
 * The first trial comes before VREF has charged at cold, so the lowest VREF would read the ramp, not the reset.
 .param rst_again = 32.2u
 
