@@ -110,8 +110,8 @@ the design does about it, and the run that covers it. Rows and benches named her
        of VG. Close asserts park and drops tie, then a cycle later drops ccoff, closes SW_HOLD and releases park on
        one edge. Reset takes every output to its reset value at once, and the reset value of park is asserted.
      - Rows ``cal_close_vref`` and ``cal_close_current`` (+15.5 LSB ends at the top rail) at tt; rows
-       ``reset_search_vref_min`` and ``reset_search_residual`` (reset while the second trial holds the output at
-       the top rail) at every corner.
+       ``reset_search_vref_min`` and ``reset_search_residual`` (reset while the second trial holds the output high, at
+       0.62 to 0.73 of VDD) at every corner.
    * - RV-1
      - At ff with slow passives, -40 C and 1.98 V the closed loop oscillates from its first closure (VREF 0.94 to
        1.16 V at about 2.2 MHz) and VALID rises with VREF near 1.0 V. The loop bench shows 80 degrees there.
