@@ -320,5 +320,5 @@ make test
 `make sim BENCH=startup CORNER=tt` runs one bench at one corner, and `make demo` plots a power-up at tt into
 `build/demo/powerup.png` (it needs matplotlib: `pip install ".[plot]"`). `make crossings`, `make mc100` and `make model-records` run the
 studies above. `make datasheet` redraws the plots and the table of characteristics of `doc/datasheet.rst` from a
-finished `make signoff`. `.ci/run` installs what CI needs and runs `make test`. On a clean clone of this tree it took 29
-minutes (1728 s) on this machine's 8 cores.
+finished `make signoff`. `.ci/run` installs what CI needs and runs `make test`. On a clean clone of this tree it took 30
+minutes (1779 s) on this machine's 8 cores.
