@@ -5,11 +5,9 @@ For each calibration temperature (-40 and 125 C) the part is powered up three ti
 125 C with its offset still planted. The offset part is judged against the offset-free part calibrated at the same
 temperature: the spread of their difference over temperature, and the offset part's own box TC.
 """
-import re
 import sys
-from pathlib import Path
 
-from spicerun import NUMBER, ROOT, BenchError, deck, replace_once, signoff_inputs, simulate
+from spicerun import ROOT, BenchError, deck, read_rows, replace_once, signoff_inputs, simulate
 
 CAL_BODY = ROOT / "benches" / "caldrift_cal.sp"
 SWEEP_BODY = ROOT / "benches" / "caldrift_sweep.sp"
@@ -21,13 +19,8 @@ NOMINAL_C = 27.0
 
 def read_sweep(path):
     """Temperatures and VREF from a wrdata file of the sweep (two columns)."""
-    temps, vrefs = [], []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise BenchError(f"{path}:{number}: not two numbers: {line!r}")
-        temps.append(float(fields[0]))
-        vrefs.append(float(fields[1]))
+    rows = read_rows(path, 2, "two")
+    temps, vrefs = [row[0] for row in rows], [row[1] for row in rows]
     if len(temps) < 3:
         raise BenchError(f"{path}: {len(temps)} points, a sweep needs at least 3")
     return temps, vrefs

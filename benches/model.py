@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from spicerun import NUMBER, ROOT, BenchError, deck, signoff_inputs, simulate
+from spicerun import NUMBER, ROOT, BenchError, deck, read_rows, signoff_inputs, simulate
 
 MODEL = ROOT / "model" / "bandgap_model.sv"
 SWEEP = ROOT / "benches" / "model_sweep.sv"
@@ -170,12 +170,7 @@ def supply_sides(params, mirror, needed):
 
 def read_table(path, columns, scale=TEMPS):
     """Columns 2 to columns of a wrdata file, whose first column must be the sweep's scale."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != columns or not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise BenchError(f"{path}:{number}: not {columns} numbers: {line!r}")
-        rows.append([float(field) for field in fields])
+    rows = read_rows(path, columns)
     first = [row[0] for row in rows]
     if len(first) != len(scale) or any(abs(a - b) > 1e-6 for a, b in zip(first, scale)):
         raise BenchError(f"{path}: sweep {first} is not {list(scale)}")

@@ -40,6 +40,17 @@ def read_figures(log, names):
     return figures
 
 
+def read_rows(path, count, count_words=None):
+    """The rows of a wrdata file, each exactly count numbers."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != count or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise BenchError(f"{path}:{number}: not {count_words or count} numbers: {line!r}")
+        rows.append([float(field) for field in fields])
+    return rows
+
+
 def replace_once(text, pattern, line, what):
     text, count = re.subn(pattern, line, text, flags=re.M)
     if count != 1:
