@@ -49,13 +49,32 @@ logic-bench:
 	$(PYTHON) benches/logic.py
 
 # the caloffset bench's copy of the analog top level, with an offset source at the amplifier's + input
-benches: build/benches/bandgap_analog_vos.spice
+benches: build/benches/bandgap_analog_vos.spice build/benches/cal_dac_break.spice build/benches/bandgap_analog_viloop.spice
 
 build/benches/bandgap_analog_vos.spice: spice/bandgap_analog.spice
 	@mkdir -p $(@D)
 	sed -e 's/^xamp vdd vss inp_amp /xamp vdd vss inp_vos /' \
 	    -e 's/^\.ends bandgap_analog/vos inp_vos inp_amp {vos}\n&/' $< > $@
 	@grep -q '^xamp vdd vss inp_vos ' $@ && grep -q '^vos inp_vos inp_amp' $@ || { echo "$@: offset not placed"; rm -f $@; exit 1; }
+
+# the viloop bench's copies: the DAC with the gate of XMO1 (the OTA's feedback input) off node x on its own port
+# xg, and the analog top level around it with x and xg out on two more ports for the break
+build/benches/cal_dac_break.spice: build/xschem/cal_dac.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt cal_dac \(.*\)$$/.subckt cal_dac_break \1 x xg/' \
+	    -e 's/^XMO1 o1 x otail /XMO1 o1 xg otail /' $< > $@
+	@grep -q '^\.subckt cal_dac_break .* x xg$$' $@ && grep -q '^XMO1 o1 xg otail ' $@ && ! grep -q '^XMO1 o1 x ' $@ \
+	  || { echo "$@: break not placed"; rm -f $@; exit 1; }
+
+build/benches/bandgap_analog_viloop.spice: spice/bandgap_analog.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt bandgap_analog /.subckt bandgap_analog_viloop /' \
+	    -e 's/^+ trim0 trim1 trim2 trim3 trim4$$/& dac_x dac_xg/' \
+	    -e 's/^\(xdac .*\) cal_dac$$/\1 dac_x dac_xg cal_dac_break/' \
+	    -e 's/^\.ends bandgap_analog$$/.ends bandgap_analog_viloop/' $< > $@
+	@grep -q '^\.subckt bandgap_analog_viloop ' $@ && grep -q '^+ trim0 trim1 trim2 trim3 trim4 dac_x dac_xg$$' $@ \
+	  && grep -q '^xdac .* dac_x dac_xg cal_dac_break$$' $@ && grep -q '^\.ends bandgap_analog_viloop$$' $@ \
+	  || { echo "$@: break ports not placed"; rm -f $@; exit 1; }
 
 # A from the simulated pnp VBE slope at 42.5 C, and R2/R1 from the calculator
 ratio: build/char/ratio.txt
