@@ -252,38 +252,43 @@ finish bg_rarray
 # Six identical two-finger devices, each in its own guard ring, side by side with the rings shared:
 # dummy, M1A, M2A, M2B, M1B, dummy. The gates of the inp side are taken from the top and those of
 # the inn side from the bottom, and every metal2 line runs over all four devices alike. In the
-# generator's cell the sources sit at x = -1.29 and 1.29, the drain at 0, and the gate pads end
-# 10.39 from the centre, inside the ring at 10.7.
+# generator's cell the sources sit at x = +-(L + 0.29), the drain at 0, and the gate pads span
+# L + 0.125 either side of the centre and end 10.39 from it, inside the ring at 10.7. The ring is
+# 0.17 wide and ends L + 0.945 from the centre, so neighbours one spacing apart share one ring.
 
-device pair_unit sky130_fd_pr__nfet_01v8_lvt {w 20 l 1 nf 2 guard 1}
+set length 2
+device pair_unit sky130_fd_pr__nfet_01v8_lvt [list w 20 l $length nf 2 guard 1]
 set order {D M1A M2A M2B M1B D}
-set spacing 3.72
+set half [expr {$length + 0.945}]
+set spacing [expr {2 * $half - 0.17}]
+set source [expr {$length + 0.29}]
+set pad [expr {$length + 0.125}]
 
 cellname create amp_pair
 load amp_pair
 
-set left -4.0
-set right [expr {4 * $spacing + 2.5}]
+set left [expr {-$length - 3.0}]
+set right [expr {4 * $spacing + $length + 1.5}]
 set j 0
 foreach name $order {
     set x [expr {$j * $spacing}]
     if {$name eq "D"} {
         place pair_unit MD$j $x 0
         # gate, drain and sources on the ring
-        rect locali [expr {$x - 1.945}] 9.9 [expr {$x + 1.945}] 10.87
+        rect locali [expr {$x - $half}] 9.9 [expr {$x + $half}] 10.87
     } else {
         place pair_unit $name $x 0
 
         # gate fingers joined at both ends
         foreach side {-1 1} {
-            rect metal1 [expr {$x - 1.125}] [expr {$side * 10.16}] [expr {$x + 1.125}] [expr {$side * 10.62}]
+            rect metal1 [expr {$x - $pad}] [expr {$side * 10.16}] [expr {$x + $pad}] [expr {$side * 10.62}]
         }
         set gate_side [expr {[string match M1* $name] ? 1 : -1}]
         set yg [expr {$gate_side * 10.37}]
         via via1 [expr {$x - 0.4}] [expr {$yg - 0.15}] [expr {$x + 0.4}] [expr {$yg + 0.15}]
 
         # sources to tail at both ends of the fingers, drain to its own line
-        foreach xs [list [expr {$x - 1.29}] [expr {$x + 1.29}]] {
+        foreach xs [list [expr {$x - $source}] [expr {$x + $source}]] {
             foreach yt {-7.25 7.25} {
                 via via1 [expr {$xs - 0.13}] [expr {$yt - 0.6}] [expr {$xs + 0.13}] [expr {$yt + 0.6}]
             }
@@ -302,10 +307,11 @@ foreach {net y1 y2} {inp 10.15 10.6  inn -10.6 -10.15  tail -8.0 -6.5  d1 -2.5 -
 }
 
 # vss on metal1 below the shared rings
-set ring_end [expr {5 * $spacing + 1.945}]
-rect locali -1.945 -11.6 $ring_end -10.7
-via mcon -1.8 -11.4 [expr {$ring_end - 0.15}] -11.1
-pin vss metal1 -1.86 -11.46 [expr {$ring_end - 0.09}] -11.04
+set ring_start [expr {-$half}]
+set ring_end [expr {5 * $spacing + $half}]
+rect locali $ring_start -11.6 $ring_end -10.7
+via mcon [expr {$ring_start + 0.145}] -11.4 [expr {$ring_end - 0.15}] -11.1
+pin vss metal1 [expr {$ring_start + 0.085}] -11.46 [expr {$ring_end - 0.09}] -11.04
 
 finish amp_pair
 

@@ -10,8 +10,8 @@ import pya
 CELLS = {
     # cell: lower-left corner in the picture, um
     "bg_rarray": (0.0, 0.0),
-    "bg_qarray": (10.0, -46.0),
-    "amp_pair": (75.0, -38.0),
+    "bg_qarray": (4.0, -46.0),
+    "amp_pair": (60.0, -38.0),
 }
 SHOWN = {"nwell", "diff", "tap", "poly", "li1", "met1", "met2", "met3"}
 

@@ -10,23 +10,23 @@ C {iopin.sym} 280 -100 0 0 {name=p3 lab=d1}
 C {iopin.sym} 880 -100 0 0 {name=p4 lab=d2}
 C {iopin.sym} 580 200 0 0 {name=p5 lab=tail}
 C {iopin.sym} -100 260 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M1A W=40 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M1A W=40 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 1 {name=M1B W=40 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 1 {name=M1B W=40 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M2A W=40 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M2A W=40 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 1 {name=M2B W=40 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 0 0 1 {name=M2B W=40 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 0 0 0 {name=MD[1:0] W=40 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 0 0 0 {name=MD[1:0] W=40 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,8 +83,10 @@ C {lab_pin.sym} 150 0 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 750 0 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 970 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {M1A, M1B: two halves of 80 um2 a side, so sigma of dVT is 0.7 mV} 0 -300 0 0 0.25 0.25 {}
-T {W/L of 80 a side holds VGS low, so the tail keeps its headroom at 125 C} 0 -270 0 0 0.25 0.25 {}
+T {M1A, M1B: L 2 halves the gds of L 1, so a difference between the drains, which} 0 -360 0 0 0.25 0.25 {}
+T {follow VDD through the PMOS load, makes half the offset. L 3 and 4 cost the trim step its flatness} 0 -330 0 0 0.25 0.25 {}
+T {W/L of 40 a side keeps the pair in weak inversion, so gm and the trim step stay flat} 0 -300 0 0 0.25 0.25 {}
+T {Two halves of 80 um2, 160 um2 a side, so sigma of dVT is 0.5 mV} 0 -270 0 0 0.25 0.25 {}
 T {M2A, M2B: the same} 660 -230 0 0 0.25 0.25 {}
 T {MD: dummies at both ends of the row} -340 300 0 0 0.25 0.25 {}
 T {Layout order: MD M1A M2A M2B M1B MD} -340 330 0 0 0.25 0.25 {}
