@@ -7,37 +7,14 @@ temperature: the spread of their difference over temperature, and the offset par
 """
 import sys
 
-from spicerun import ROOT, BenchError, deck, read_rows, replace_once, signoff_inputs, simulate
+from spicerun import ROOT, BenchError, box_tc_ppm, deck, replace_once, signoff_inputs, simulate, sweep
+from spicerun import read_sweep  # noqa: F401  (the tests read sweeps through this module)
 
 CAL_BODY = ROOT / "benches" / "caldrift_cal.sp"
 SWEEP_BODY = ROOT / "benches" / "caldrift_sweep.sp"
 LSB = 0.25e-3
 CAL_TEMPS = (-40, 125)
 OFFSETS_LSB = (-12, 12)
-NOMINAL_C = 27.0
-
-
-def read_sweep(path):
-    """Temperatures and VREF from a wrdata file of the sweep (two columns)."""
-    rows = read_rows(path, 2, "two")
-    temps, vrefs = [row[0] for row in rows], [row[1] for row in rows]
-    if len(temps) < 3:
-        raise BenchError(f"{path}: {len(temps)} points, a sweep needs at least 3")
-    return temps, vrefs
-
-
-def at(temps, values, temp):
-    """Linear interpolation of values at temp, inside the swept range."""
-    for (t0, v0), (t1, v1) in zip(zip(temps, values), zip(temps[1:], values[1:])):
-        if t0 <= temp <= t1:
-            return v0 + (v1 - v0) * (temp - t0) / (t1 - t0)
-    raise BenchError(f"{temp} C is outside the sweep, {temps[0]} to {temps[-1]} C")
-
-
-def box_tc_ppm(temps, vrefs):
-    """Box-method TC: the whole VREF range over the temperature range, relative to VREF at 27 C."""
-    span = max(temps) - min(temps)
-    return (max(vrefs) - min(vrefs)) / (at(temps, vrefs, NOMINAL_C) * span) * 1e6
 
 
 def drift_mv(temps, vrefs, free_temps, free_vrefs):
@@ -75,11 +52,8 @@ def main():
                 label = f"t{cal_temp}_v{offset}".replace("-", "m")
                 params = (("vos_lsb", offset), ("lsb", LSB))
                 code = simulate(f"cal_{label}", deck(CAL_BODY, cal_header, netlist, params), folder, ("code",))["code"]
-                simulate(f"sweep_{label}", deck(SWEEP_BODY, header, netlist, params + (("code", int(code)),)),
-                         folder, ("points",))
-                sweep = folder / f"sweep_{label}.txt"
-                (folder / "sweep.txt").rename(sweep)
-                sweeps[(cal_temp, offset)] = read_sweep(sweep)
+                sweeps[(cal_temp, offset)] = sweep(
+                    f"sweep_{label}", deck(SWEEP_BODY, header, netlist, params + (("code", int(code)),)), folder)
                 print(f"code_{label} = {int(code)}")
         results = figures(sweeps)
     except (BenchError, OSError) as error:

@@ -7,16 +7,12 @@ power-up reaches the search.
 """
 import sys
 
-from spicerun import ROOT, BenchError, deck, replace_once, signoff_inputs, simulate
+from spicerun import ROOT, BenchError, deck, signoff_inputs, simulate, without_mismatch
 
 BODY = ROOT / "benches" / "mc_body.sp"
 UNCAL_BODY = ROOT / "benches" / "mc_uncal.sp"
 NAMES = ("vref_cal", "code")
 UNCAL_NAMES = ("vref_uncal",)
-
-
-def without_mismatch(header):
-    return replace_once(header, r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=0", "MC_MM_SWITCH")
 
 
 def figures(sample, nominal):

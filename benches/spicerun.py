@@ -94,3 +94,44 @@ def simulate(label, text, folder, names):
         if fault in output:
             raise BenchError(f"{label}: '{fault}' in {log}")
     return read_figures(output, names)
+
+
+# temperature sweeps
+
+NOMINAL_C = 27.0
+
+
+def read_sweep(path):
+    """Temperatures and VREF from a wrdata file of the sweep (two columns)."""
+    rows = read_rows(path, 2, "two")
+    temps, vrefs = [row[0] for row in rows], [row[1] for row in rows]
+    if len(temps) < 3:
+        raise BenchError(f"{path}: {len(temps)} points, a sweep needs at least 3")
+    return temps, vrefs
+
+
+def at(temps, values, temp):
+    """Linear interpolation of values at temp, inside the swept range."""
+    for (t0, v0), (t1, v1) in zip(zip(temps, values), zip(temps[1:], values[1:])):
+        if t0 <= temp <= t1:
+            return v0 + (v1 - v0) * (temp - t0) / (t1 - t0)
+    raise BenchError(f"{temp} C is outside the sweep, {temps[0]} to {temps[-1]} C")
+
+
+def box_tc_ppm(temps, vrefs):
+    """Box-method TC: the whole VREF range over the temperature range, relative to VREF at 27 C."""
+    span = max(temps) - min(temps)
+    return (max(vrefs) - min(vrefs)) / (at(temps, vrefs, NOMINAL_C) * span) * 1e6
+
+
+def sweep(label, text, folder):
+    """Run a sweep deck that writes sweep.txt, keep the file under the run's label, and read it."""
+    simulate(label, text, folder, ("points",))
+    kept = Path(folder) / f"{label}.txt"
+    (Path(folder) / "sweep.txt").rename(kept)
+    return read_sweep(kept)
+
+
+def without_mismatch(header):
+    """The same header with the mismatch switched off, for the mismatch-free part of a sample."""
+    return replace_once(header, r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=0", "MC_MM_SWITCH")
