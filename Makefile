@@ -8,6 +8,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
 BENCH  ?= startup
+
+comma := ,
+space := $(subst ,, )
 CORNER ?= tt
 
 .PHONY: all netlists logic benches layout ratio flow test pytest signoff sim model model-records demo crossings mc100 datasheet clean
@@ -121,9 +124,11 @@ demo: all
 # outside CI: the crossings of the ranges that no locked corner runs, and a larger mismatch set on seeds CI
 # doesn't use; the results are recorded in doc/design_notes.rst and the README
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,ff_typrc_cold,tt_highrc_cold,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_hot,ff_highrc_cold_1v62
+SKEWS     := $(foreach p,sf fs,$(foreach rc,highrc lowrc,$(p)_$(rc)_cold_1v62 $(p)_$(rc)_hot_1v62 $(p)_$(rc)_hot_1v98))
 
 crossings: all
-	-signoff sim crossings/crossings.toml startup loop line trimstep caloffset rsthold --corner $(CROSSINGS) --out build/crossings
+	-signoff sim crossings/crossings.toml startup loop line trimstep caloffset rsthold viloop --corner $(CROSSINGS) --out build/crossings
+	-signoff sim crossings/crossings.toml startup loop line trimstep caloffset rsthold viloop --corner $(subst $(space),$(comma),$(strip $(SKEWS))) --out build/skews
 	-signoff sim crossings/crossings.toml ramp --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at ramp=1u,1m --out build/ramps
 
 mc100: all

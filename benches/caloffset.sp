@@ -1,4 +1,4 @@
-* caloffset: power-up with a planted amplifier offset of vos_lsb LSB at the amplifier's + input
+* caloffset: power-up with a planted amplifier offset of vos_lsb units of 0.25 mV at the amplifier's + input
 * The offset source sits in the bench's own copy of bandgap_analog, which make writes from the product's.
 .param vos_lsb = 0
 .param lsb = 0.25m
@@ -10,7 +10,7 @@
 .include $ROOT/benches/include/powerup.sp
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/cal_sar.vvp"]
 
-* the LSB as a node, for the measurements below
+* the 0.25 mV unit as a node, for the measurements below
 vlsb lsb_probe 0 {lsb}
 
 xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
@@ -19,7 +19,7 @@ xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 .control
 tran 20n 180u
 meas tran vref_end avg v(vref) from=100u to=110u
-meas tran iavg avg i(vsup) from=100u to=110u
+meas tran iavg avg i(vsup) from=170u to=180u
 meas tran vdd_end find v(vdd) at=105u
 meas tran t0 find v(trim0) at=105u
 meas tran t1 find v(trim1) at=105u
