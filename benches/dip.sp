@@ -1,8 +1,5 @@
-* dip: bandgap_top powered up and calibrated, then a supply dip to vdip with VALID high
-* powerup.sp drives vdd through 1 ohm; the dip source sits in series after it, so the part (node vdd_ic) keeps that
-* source impedance. VALID rises at about 97 us with VREF settled to 0.1 mV; the SAR does nothing after VALID, so the
-* clock stops at 105 us. The dip starts at t_dip, falls and rises in t_edge and holds vdip for t_low between the
-* edges; VREF's value before the dip is its mean over the 5 us before t_dip.
+* dip: supply dip to vdip with VALID high, after a calibrated power-up
+* The dip source sits in series after powerup.sp's 1 ohm, so the part (vdd_ic) keeps that source impedance.
 .param vdip = 1.3
 .param t_dip = 110u
 .param t_edge = 1u
@@ -14,6 +11,8 @@
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/cal_sar.vvp"]
 
 .include $ROOT/benches/include/powerup.sp
+
+* the SAR does nothing after VALID (97 us), so the clock stops at 105 us
 .param clk_cycles = 104
 vsag vdd vdd_ic pwl(0 0 {t_dip} 0 {t_dip + t_edge} {vdd - vdip} {t_dip + t_edge + t_low} {vdd - vdip}
 + {t_dip + 2 * t_edge + t_low} 0)

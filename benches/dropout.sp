@@ -1,10 +1,7 @@
 * dropout: closed loop at trim 16, the supply swept down from 1.62 V to 1.0 V at the corner's temperature
-* vmin_v is the lowest supply at which VREF is within 0.5 % of its value at 1.62 V, with every supply between it
-* and 1.62 V also within 0.5 %. A sweep in 20 mV steps finds the highest point outside the band, and a second
-* sweep in 1 mV steps over the 20 mV above it places the knee. Under the hsa compatibility that the sign-off
-* .spiceinit sets, Newton does not converge from the previous point, so every point of these sweeps ends in gmin
-* stepping (one to two seconds each), hence the two steps. The sweeps run downward; the fine sweep's first point
-* must give the coarse sweep's VREF there, or the run has found another operating point and prints no figure.
+* Under the sign-off's hsa setting every DC point ends in gmin stepping (1 to 2 s each), so a 20 mV sweep finds
+* the knee and a 1 mV sweep over the 20 mV above it places it. The fine sweep's first point must repeat the
+* coarse sweep's VREF there, or the run has found another operating point and prints no figure.
 .include $ROOT/spice/bg_core.spice
 .include $ROOT/spice/bg_amp.spice
 .include $ROOT/spice/bandgap_analog.spice

@@ -12,7 +12,7 @@ vwire amp_sw amp_out 0
 foreach c 0 8 16 24 31
   alterparam code = $c
   reset
-  dc temp -40 125 5
+  dc temp -40 125 15
   let d = v(xdut.b) - v(xdut.a)
 end
 let step = (dc4.d - dc2.d) / 16
