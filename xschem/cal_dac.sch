@@ -28,10 +28,11 @@ T {a step of about 0.29 mV at the amplifier input} 1700 195 0 0 0.2 0.2 {}
 T {MSP, MSN: lvt W 0.42 L 0.5 steering switches, also} 1700 230 0 0 0.2 0.2 {}
 T {cascodes with their gates at the icas rail} 1700 255 0 0 0.2 0.2 {}
 T {MIP, MIN, MJP, MJN: two inverters a bit on the icas rail} 1700 290 0 0 0.2 0.2 {}
-T {MIP, MJP: lvt W 0.42 L 1. At L 0.35 they leaked 20 nA at 125 C,} 1700 315 0 0 0.2 0.2 {}
-T {which held the off switch's gate at 0.3 V, loaded icas and let} 1700 340 0 0 0.2 0.2 {}
-T {the code's split follow VDD. Regular VT can't reach icas at -40 C.} 1700 365 0 0 0.2 0.2 {}
+T {MIP, MJP: lvt W 0.84 L 0.35 in two, the top halves (MIPS, MJPS) drawn above.} 1700 315 0 0 0.2 0.2 {}
+T {Alone they leaked 20 nA at 125 C with the gate on the source, held the off switch} 1700 340 0 0 0.2 0.2 {}
+T {at 0.3 V and pulled icas with VDD. The stack leaks about a tenth and still reaches icas at -40 C.} 1700 365 0 0 0.2 0.2 {}
 T {MJN: lvt W 0.42 L 0.15, so the off gate sits within mV of vss} 1700 390 0 0 0.2 0.2 {}
+T {MIPS, MJPS: stacked halves of the drivers' pull-ups} 1700 -1120 0 0 0.2 0.2 {}
 T {one unit} 2120 -10 0 0 0.2 0.2 {}
 T {two units} 2970 -10 0 0 0.2 0.2 {}
 T {four units} 3820 -10 0 0 0.2 0.2 {}
@@ -156,7 +157,6 @@ N 1980 0 1950 0 {}
 N 1950 0 1950 120 {}
 N 1940 -480 1990 -480 {}
 N 1940 -360 1990 -360 {}
-N 1940 -510 1940 -540 {}
 N 1940 -330 1940 -300 {}
 N 1900 -480 1870 -480 {}
 N 1870 -480 1870 -360 {}
@@ -164,7 +164,6 @@ N 1870 -360 1900 -360 {}
 N 1940 -450 1940 -390 {}
 N 2180 -480 2230 -480 {}
 N 2180 -360 2230 -360 {}
-N 2180 -510 2180 -540 {}
 N 2180 -330 2180 -300 {}
 N 2140 -480 2110 -480 {}
 N 2110 -480 2110 -360 {}
@@ -192,7 +191,6 @@ N 2830 0 2800 0 {}
 N 2800 0 2800 120 {}
 N 2790 -480 2840 -480 {}
 N 2790 -360 2840 -360 {}
-N 2790 -510 2790 -540 {}
 N 2790 -330 2790 -300 {}
 N 2750 -480 2720 -480 {}
 N 2720 -480 2720 -360 {}
@@ -200,7 +198,6 @@ N 2720 -360 2750 -360 {}
 N 2790 -450 2790 -390 {}
 N 3030 -480 3080 -480 {}
 N 3030 -360 3080 -360 {}
-N 3030 -510 3030 -540 {}
 N 3030 -330 3030 -300 {}
 N 2990 -480 2960 -480 {}
 N 2960 -480 2960 -360 {}
@@ -228,7 +225,6 @@ N 3680 0 3650 0 {}
 N 3650 0 3650 120 {}
 N 3640 -480 3690 -480 {}
 N 3640 -360 3690 -360 {}
-N 3640 -510 3640 -540 {}
 N 3640 -330 3640 -300 {}
 N 3600 -480 3570 -480 {}
 N 3570 -480 3570 -360 {}
@@ -236,7 +232,6 @@ N 3570 -360 3600 -360 {}
 N 3640 -450 3640 -390 {}
 N 3880 -480 3930 -480 {}
 N 3880 -360 3930 -360 {}
-N 3880 -510 3880 -540 {}
 N 3880 -330 3880 -300 {}
 N 3840 -480 3810 -480 {}
 N 3810 -480 3810 -360 {}
@@ -264,7 +259,6 @@ N 4530 0 4500 0 {}
 N 4500 0 4500 120 {}
 N 4490 -480 4540 -480 {}
 N 4490 -360 4540 -360 {}
-N 4490 -510 4490 -540 {}
 N 4490 -330 4490 -300 {}
 N 4450 -480 4420 -480 {}
 N 4420 -480 4420 -360 {}
@@ -272,7 +266,6 @@ N 4420 -360 4450 -360 {}
 N 4490 -450 4490 -390 {}
 N 4730 -480 4780 -480 {}
 N 4730 -360 4780 -360 {}
-N 4730 -510 4730 -540 {}
 N 4730 -330 4730 -300 {}
 N 4690 -480 4660 -480 {}
 N 4660 -480 4660 -360 {}
@@ -300,7 +293,6 @@ N 5380 0 5350 0 {}
 N 5350 0 5350 120 {}
 N 5340 -480 5390 -480 {}
 N 5340 -360 5390 -360 {}
-N 5340 -510 5340 -540 {}
 N 5340 -330 5340 -300 {}
 N 5300 -480 5270 -480 {}
 N 5270 -480 5270 -360 {}
@@ -308,7 +300,6 @@ N 5270 -360 5300 -360 {}
 N 5340 -450 5340 -390 {}
 N 5580 -480 5630 -480 {}
 N 5580 -360 5630 -360 {}
-N 5580 -510 5580 -540 {}
 N 5580 -330 5580 -300 {}
 N 5540 -480 5510 -480 {}
 N 5510 -480 5510 -360 {}
@@ -336,7 +327,6 @@ N 6230 0 6200 0 {}
 N 6200 0 6200 120 {}
 N 6190 -480 6240 -480 {}
 N 6190 -360 6240 -360 {}
-N 6190 -510 6190 -540 {}
 N 6190 -330 6190 -300 {}
 N 6150 -480 6120 -480 {}
 N 6120 -480 6120 -360 {}
@@ -344,7 +334,6 @@ N 6120 -360 6150 -360 {}
 N 6190 -450 6190 -390 {}
 N 6430 -480 6480 -480 {}
 N 6430 -360 6480 -360 {}
-N 6430 -510 6430 -540 {}
 N 6430 -330 6430 -300 {}
 N 6390 -480 6360 -480 {}
 N 6360 -480 6360 -360 {}
@@ -449,7 +438,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MU0 W=1 L=4 nf=1 mult=1 model=nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -480 0 0 {name=MIP0 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -480 0 0 {name=MIP0 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -457,7 +446,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1920 -360 0 0 {name=MIN0 W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -480 0 0 {name=MJP0 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -480 0 0 {name=MJP0 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -477,7 +466,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2850 0 0 0 {name=MU1[1:0] W=1 L=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2770 -480 0 0 {name=MIP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2770 -480 0 0 {name=MIP1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -485,7 +474,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2770 -360 0 0 {name=MIN1 W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3010 -480 0 0 {name=MJP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3010 -480 0 0 {name=MJP1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -505,7 +494,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3700 0 0 0 {name=MU2[3:0] W=1 L=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 -480 0 0 {name=MIP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 -480 0 0 {name=MIP2 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -513,7 +502,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3620 -360 0 0 {name=MIN2 W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 -480 0 0 {name=MJP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 -480 0 0 {name=MJP2 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -533,7 +522,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4550 0 0 0 {name=MU3[7:0] W=1 L=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4470 -480 0 0 {name=MIP3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4470 -480 0 0 {name=MIP3 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -541,7 +530,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4470 -360 0 0 {name=MIN3 W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4710 -480 0 0 {name=MJP3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4710 -480 0 0 {name=MJP3 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -561,7 +550,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 5400 0 0 0 {name=MU4[15:0] W=1 L=4 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5320 -480 0 0 {name=MIP4 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5320 -480 0 0 {name=MIP4 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -569,7 +558,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 5320 -360 0 0 {name=MIN4 W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 -480 0 0 {name=MJP4 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 -480 0 0 {name=MJP4 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -589,7 +578,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 6250 0 0 0 {name=MUC W=1 L=4 nf=1 mult=1 model=nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6170 -480 0 0 {name=MICP W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6170 -480 0 0 {name=MICP W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -597,7 +586,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 6170 -360 0 0 {name=MICN W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6410 -480 0 0 {name=MJCP W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6410 -480 0 0 {name=MJCP W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -717,3 +706,117 @@ C {lab_pin.sym} 6480 -360 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6430 -540 0 1 {name=l110 sig_type=std_logic lab=icas}
 C {lab_pin.sym} 6430 -300 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5950 -260 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 -510 0 1 {name=l900 sig_type=std_logic lab=stk0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -1040 0 0 {name=MIP0S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1940 -1070 0 1 {name=l901 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 1940 -1010 0 1 {name=l902 sig_type=std_logic lab=stk0}
+C {lab_pin.sym} 1900 -1040 0 0 {name=l903 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 1940 -1040 0 1 {name=l904 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2790 -510 0 1 {name=l905 sig_type=std_logic lab=stk1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2770 -1040 0 0 {name=MIP1S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2790 -1070 0 1 {name=l906 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 2790 -1010 0 1 {name=l907 sig_type=std_logic lab=stk1}
+C {lab_pin.sym} 2750 -1040 0 0 {name=l908 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 2790 -1040 0 1 {name=l909 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3640 -510 0 1 {name=l910 sig_type=std_logic lab=stk2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 -1040 0 0 {name=MIP2S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3640 -1070 0 1 {name=l911 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 3640 -1010 0 1 {name=l912 sig_type=std_logic lab=stk2}
+C {lab_pin.sym} 3600 -1040 0 0 {name=l913 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 3640 -1040 0 1 {name=l914 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4490 -510 0 1 {name=l915 sig_type=std_logic lab=stk3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4470 -1040 0 0 {name=MIP3S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4490 -1070 0 1 {name=l916 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 4490 -1010 0 1 {name=l917 sig_type=std_logic lab=stk3}
+C {lab_pin.sym} 4450 -1040 0 0 {name=l918 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 4490 -1040 0 1 {name=l919 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5340 -510 0 1 {name=l920 sig_type=std_logic lab=stk4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5320 -1040 0 0 {name=MIP4S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5340 -1070 0 1 {name=l921 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 5340 -1010 0 1 {name=l922 sig_type=std_logic lab=stk4}
+C {lab_pin.sym} 5300 -1040 0 0 {name=l923 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 5340 -1040 0 1 {name=l924 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 -510 0 1 {name=l925 sig_type=std_logic lab=stk5}
+C {lab_pin.sym} 2140 -480 0 0 {name=l926 sig_type=std_logic lab=on0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -1040 0 0 {name=MJP0S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 -1070 0 1 {name=l927 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 2180 -1010 0 1 {name=l928 sig_type=std_logic lab=stk5}
+C {lab_pin.sym} 2140 -1040 0 0 {name=l929 sig_type=std_logic lab=on0}
+C {lab_pin.sym} 2180 -1040 0 1 {name=l930 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3030 -510 0 1 {name=l931 sig_type=std_logic lab=stk6}
+C {lab_pin.sym} 2990 -480 0 0 {name=l932 sig_type=std_logic lab=on1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3010 -1040 0 0 {name=MJP1S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3030 -1070 0 1 {name=l933 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 3030 -1010 0 1 {name=l934 sig_type=std_logic lab=stk6}
+C {lab_pin.sym} 2990 -1040 0 0 {name=l935 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 3030 -1040 0 1 {name=l936 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3880 -510 0 1 {name=l937 sig_type=std_logic lab=stk7}
+C {lab_pin.sym} 3840 -480 0 0 {name=l938 sig_type=std_logic lab=on2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 -1040 0 0 {name=MJP2S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3880 -1070 0 1 {name=l939 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 3880 -1010 0 1 {name=l940 sig_type=std_logic lab=stk7}
+C {lab_pin.sym} 3840 -1040 0 0 {name=l941 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 3880 -1040 0 1 {name=l942 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4730 -510 0 1 {name=l943 sig_type=std_logic lab=stk8}
+C {lab_pin.sym} 4690 -480 0 0 {name=l944 sig_type=std_logic lab=on3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4710 -1040 0 0 {name=MJP3S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4730 -1070 0 1 {name=l945 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 4730 -1010 0 1 {name=l946 sig_type=std_logic lab=stk8}
+C {lab_pin.sym} 4690 -1040 0 0 {name=l947 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 4730 -1040 0 1 {name=l948 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5580 -510 0 1 {name=l949 sig_type=std_logic lab=stk9}
+C {lab_pin.sym} 5540 -480 0 0 {name=l950 sig_type=std_logic lab=on4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 -1040 0 0 {name=MJP4S W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5580 -1070 0 1 {name=l951 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 5580 -1010 0 1 {name=l952 sig_type=std_logic lab=stk9}
+C {lab_pin.sym} 5540 -1040 0 0 {name=l953 sig_type=std_logic lab=on4}
+C {lab_pin.sym} 5580 -1040 0 1 {name=l954 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6190 -510 0 1 {name=l955 sig_type=std_logic lab=stk10}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6170 -1040 0 0 {name=MICPS W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6190 -1070 0 1 {name=l956 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 6190 -1010 0 1 {name=l957 sig_type=std_logic lab=stk10}
+C {lab_pin.sym} 6150 -1040 0 0 {name=l958 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 6190 -1040 0 1 {name=l959 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6430 -510 0 1 {name=l960 sig_type=std_logic lab=stk11}
+C {lab_pin.sym} 6390 -480 0 0 {name=l961 sig_type=std_logic lab=oncal}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6410 -1040 0 0 {name=MJCPS W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6430 -1070 0 1 {name=l962 sig_type=std_logic lab=icas}
+C {lab_pin.sym} 6430 -1010 0 1 {name=l963 sig_type=std_logic lab=stk11}
+C {lab_pin.sym} 6390 -1040 0 0 {name=l964 sig_type=std_logic lab=oncal}
+C {lab_pin.sym} 6430 -1040 0 1 {name=l965 sig_type=std_logic lab=vdd}
