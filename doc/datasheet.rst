@@ -38,7 +38,8 @@ Pins
      - low holds the part in reset; its release starts a calibration
    * - valid
      - output
-     - high once the loop is closed and VREF has settled
+     - high once the loop is closed and VREF has settled. It does not follow the supply (see "Supply dips and
+       brown-out" below)
    * - trim[4:0]
      - output
      - the code that calibration found (16 is no correction)
@@ -71,7 +72,7 @@ Operating conditions
 Characteristics
 ---------------
 
-The table is generated from the release run of this tree (``signoff run signoff/bandgap.toml --release``) at the
+The table is generated from the sign-off run of this tree (``signoff run signoff/bandgap.toml``) at the
 five corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, slow passives), ss_hot (1.62 V, 125 C, slow passives), ff_hot (1.98 V, 125 C, fast
 passives) and ff_cold (1.98 V, -40 C, slow passives). Min and max are taken over every corner, and over every
@@ -121,6 +122,11 @@ VREF over temperature at trim code 16 (``tc`` bench, the five corners, extracted
 Calibrated and uncalibrated error under mismatch (``mc`` bench, 20 fixed-seed samples at tt):
 
 .. image:: mismatch.png
+
+Calibrated parts over temperature (``tccal`` bench, the same 20 samples at tt, each calibrated by the SAR at 27 C
+with its code held, against the mismatch-free part):
+
+.. image:: calibrated_parts.png
 
 Loop gain and phase with 2 pF on VREF (``loop`` bench, Tian's two injections at the amplifier output):
 
@@ -195,11 +201,36 @@ to 2 pF more may be added outside; the loop's phase margin is checked with that 
 The trim code is read out for test and for the monitor's own use. A code of 0 or 31 means the offset reached the
 end of the DAC range (±3.9 mV at the input), and the residual is then larger than half a step.
 
+Supply dips and brown-out
+-------------------------
+
+VALID reports the calibration, not the supply. Once it is high it stays high through a supply dip, while VREF
+moves as below (``dip`` bench, 1 us edges through 1 ohm, 10 us at the low level, five corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dip
+     - Largest VREF excursion
+     - Back within 0.5 % after the supply returns
+   * - to 1.5 V
+     - 1.5 to 9.2 mV
+     - 0 to 0.3 us
+   * - to 1.3 V
+     - falls by 55 to 95 mV, then overshoots by 13 to 124 mV (234 mV at ff_hot, from 1.98 V)
+     - 6.9 to 24.1 us
+
+Below about 1.35 V the core has no headroom, and the amplifier winds up against its rail, so VREF overshoots when
+the supply comes back. VREF stays within 0.5 % of its 1.62 V value down to 1.343 to 1.368 V (``dropout`` bench, DC
+at trim 16). A brown-out monitor fed by VREF should therefore assert rst_n when the supply falls below about 1.4 V.
+Its release runs the calibration again, and VALID rises 85 us later.
+
 Calibration records from the model
 ----------------------------------
 
 Calibration over the whole offset range takes too long on transistors, so these records run the SAR's RTL around
-the real-number model in Icarus (``make model-records``). The model's parameters come from its block runs at tt,
+the real-number model in Icarus (``make model-records``). They were made with the model fitted to the circuit before the DAC's switch drivers and
+the input pair changed, and were not repeated on this tree. The model's parameters come from its block runs at tt,
 and its comparator has Gaussian decision noise of 36 uV rms (0.12 steps), which is an estimate from ``.noise`` of
 the amplifier and the comparator's preamplifier as they stand in the search, because ngspice's devices are silent
 in a transient. An ideal part is the same model with the amplifier's own offset cancelled and the trim at 16.
@@ -226,13 +257,11 @@ leave.
 Limits not met
 --------------
 
-Supply rejection at 10 kHz, a stretch row of 55 dB, reads 49.8 dB at ss_cold and 54.9 dB at ff_cold (it is met
-at tt, ss_hot and ff_hot). The supply reaches VREF mainly through an offset of the amplifier that moves with VDD.
-The first stage's drains sit up to 27 mV apart at ss_cold, and the short lvt pair's output conductance turns that
-into about 220 uV/V at the input. Three repairs of the second stage's mirror ratio were tried and each cost
-another row (the hot corners' rejection, 10 degrees of phase margin, or VREF's error at VALID). A cascoded or
-longer input pair is the next step, and it needs the amplifier pair redrawn. The design notes (section "Supply
-rejection") give the figures of each attempt.
+Supply rejection at 10 kHz, a stretch row of 55 dB, reads 51.1 dB at ss_cold and 54.9 dB at ff_cold (it is met
+at tt, ss_hot and ff_hot). At ss_cold it is 59.5 dB at low frequency and falls from about 5 kHz, where the loop gain
+of about 30 no longer corrects the amplifier output's own error in following VDD. A longer input pair, a smaller
+zero resistor and their combinations were tried, and each one that met 55 dB cost the phase margin or the trim
+step's flatness. The design notes (section "Supply rejection") give the figures of each attempt.
 
-Every other limit of the specification is met at the five corners. The release run of both sign-off
-configurations passes, with the supply rejection row printed as missed.
+Every other limit of the specification is met at the five corners and at the crossings that the design notes
+list, the process skews sf and fs among them.

@@ -3,6 +3,8 @@ Design notes
 
 Failures met while designing, each with its cause and its fix. Figures name the bench and corner that gave them.
 Block benches marked "scratch" were run while designing and are not part of the project.
+Planted offsets and calibration residuals are in units of 0.25 mV at the amplifier's input, which the older notes
+below call an LSB. The trim step itself is 0.28 to 0.30 mV, so a residual of 1 unit is a little under one step.
 
 Core
 ----
@@ -195,11 +197,60 @@ Parameters in the command benches' decks
    set before the include (the held-reset bench ran with a 1 us reset at first). Benches set their values after
    the includes, and ``benches/spicerun.py`` appends its values at the end of each deck, as signoff does.
 
+Process skews and the supply
+----------------------------
+
+The process skews sf and fs at the ends of the ranges were first run outside CI after the five corners had closed.
+At fs with slow passives, 125 C and 1.62 V the line row read 8.64 mV at trim 16 and 21.7 mV at code 0, the trim
+step was flat only within 11.5 % with 3.32 mV of span, and calibration left up to 4.96 units of residual. The
+failures below are in the order they were met (``signoff sim crossings/crossings.toml`` at that crossing, unless
+another bench is named).
+
+DAC switches that leaked at 125 C
+   We first took this for the pair's output conductance, since b - a moved from +0.69 mV at 1.62 V to -0.14 mV at
+   1.98 V. Printing every node and device current at the two supplies showed the DAC instead. At 1.62 V dacp
+   carried 30.6 nA and dacn 43.2 nA at code 16, at 1.98 V 37.4 and 36.9 nA. Each bit's off switch carried about a
+   fifth of its unit current, because its gate sat at 0.47 V instead of 0 V. The second inverter of each bit runs
+   on the icas rail, and its lvt PMOS (W 0.84 L 0.35) leaked 16 to 22 nA at 125 C with its gate on its source,
+   against a minimum nfet_01v8 whose gate (icas) was only 0.54 V. The six leaking drivers also pulled icas down
+   from 0.61 to 0.54 V. The body of that PMOS is VDD, so the leak, the off switch's gate and the split of the code
+   all followed the supply. MJN is now an lvt NMOS, so the off gate sits within millivolts of vss, and the
+   pull-ups are the repair below.
+
+Pull-ups that leak little at 125 C and still reach icas at -40 C
+   Regular pfet_01v8 pull-ups cured the leak, but with the body at VDD their threshold rose above icas and the
+   power-up at tt returned code 0 (VREF 1.194 V, 90 mV of ``valid_error``). With the body tied to icas, tt was
+   right but ss_cold returned code 3 and ff_cold code 7. lvt at W 0.42 L 1 passed the five corners, and the first
+   run of the process skews then showed sf, -40 C, 1.62 V returning code 24 with slow passives and settling in 136
+   us with fast ones. lvt at W 0.42 L 0.5 missed there too, W 0.42 L 0.35 passed but left 1.87 mV of line at fs,
+   125 C, and a wider MJN made it worse (4.3 mV), because the leak then loads icas harder. Tying the body to icas
+   stopped the supply dependence but loaded icas so much that code 16 sat 1.7 mV off balance at 125 C. Each
+   pull-up is now two lvt W 0.84 L 0.35 devices in series. The stack leaks about a tenth of one device, since the
+   upper one sees a negative VGS and the lower one little VDS, and it still drives like a W 0.84 L 0.7 device. At
+   fs with slow passives, 125 C, 1.62 V line is now 0.06 mV at trim 16 and 0.59 mV at code 0, the step is flat
+   within 1.26 % with 4.35 mV of span, and sf at -40 C returns code 15 with either passives (startup, line and
+   trimstep benches at the five corners and four skew crossings).
+
+Where the offset of the amplifier itself goes
+   With the DAC mended and the pair at L 2, the line bench's ``vos_uv`` (b - a in closed loop at trim 16,
+   mismatch-free) is 243 uV at tt and -40 C and -109 uV at tt and 125 C. Over the five corners and the twelve skew
+   crossings it stays within 126 uV of tt's figure at the same temperature, and it moves by at most 56 uV over the
+   supply range (``vos_shift_uv``, sf with fast passives at -40 C). Both are within half a step, so the trim range
+   stays centred (sign-off run and ``make crossings`` of this tree).
+
+A longer pair and the trim step
+   The pair is now L 2 (W 40, two halves a side, 160 um² a side), which halves gds and with it the offset that a
+   difference between the drains makes. L 3 and L 4 cut gds further but move the pair towards moderate inversion.
+   Its gm then no longer follows the PTAT tail, and the step lost its flatness: 2.4 to 3.1 % at L 3 and 4.0 % at tt
+   and 4.5 % at ss_hot at L 4, against 4 % (trimstep, schematic). At L 2 the step is flat within 0.65 to 1.49 %.
+   The redrawn pair (``layout/core.tcl``) gives ``pair_offset`` 0.08 to 1.38 mV over 20 samples.
+
 Supply rejection
 ----------------
 
-The stretch row ``psrr`` asks for 55 dB at 10 kHz. The last sign-off run gave 49.8 dB at ss_cold and 54.9 dB at
-ff_cold, and the circuit as committed still gives these figures. The analysis and the three repairs tried are below.
+The stretch row ``psrr`` asks for 55 dB at 10 kHz. Before the work on the process skews the sign-off run gave 49.8
+dB at ss_cold and 54.9 dB at ff_cold. The analysis of that circuit and the three repairs then tried come first,
+then the state after the DAC's drivers and the pair changed, with three more repairs.
 Figures come from ``signoff sim signoff/bandgap.toml psrr`` and ``loop`` on this tree, and from scratch copies of
 those decks (the run folder's deck with the cell netlist edited) where a change was tried before it went into a
 schematic.
@@ -252,13 +303,26 @@ Attempt 3, MP2 as eight ML units over eight MB units of sink (schematic, signoff
    ss_hot and ff_hot, but 42.6 degrees at ff_hot and 2.0 mV of ``valid_error`` at ss_hot. Both versions were
    taken out.
 
-Why 55 dB is out of reach for now
-   At ss_cold the row needs the pair's drains at the same voltage at every corner, or drains that don't follow VDD.
-   The first takes a second stage built from the load's own units, whose gate capacitance costs the phase margin and
-   the settling at VALID. The second takes a cascode on the pair. Its gate must sit near 1.0 V at ss_cold and track
-   the input common mode from 0.53 to 0.82 V, and no node of the present bias gives that. ``vflat`` is close, but
-   it is the DAC's reference, and kickback from the search would reach it. A longer pair would lower gds, but the
-   pair is a drawn leaf. Either route also needs the calibration rows run again.
+The pair at L 2 and three more repairs
+   With the DAC's drivers mended and the pair at L 2 (section "Process skews and the supply"), the sign-off run
+   gives 55.3 dB at tt, 51.1 dB at ss_cold, 59.3 dB at ss_hot, 59.0 dB at ff_hot and 54.9 dB at ff_cold, and the
+   loop keeps 62.8 degrees at ff_hot. At ss_cold the rejection is 53.9 dB from 10 Hz to about 1 kHz, up from 51.2
+   dB, so the drain term still sets the floor there, and it falls to 51.1 dB at 10 kHz. At tt and ff_cold it is
+   63.8 dB at low frequency, and what is left at 10 kHz is the loop's share: the output must follow VDD closer than
+   the loop gain of about 30 at 10 kHz can correct. Three repairs were tried on the schematic at the five corners:
+
+   * Pair at L 3 and RZ at L 250. 53.6 dB at ss_cold and 56.9 dB at tt, 57.2 degrees at ff_hot, and the trim
+     step flat only within 3.1 % at ss. It missed at ss_cold.
+   * Pair at L 4 and RZ at L 250 (with the DAC's drivers of the time). 55.6 dB or more at every corner and 55.8 degrees at ff_hot, but the trim step's
+     flatness reads 4.0 % at tt and 4.5 % at ss_hot against 4 %. It loses an own row.
+   * Pair at L 3 and RZ at L 200 (with the DAC's drivers of the time). 55.8 dB or more at every corner, but 52.2
+     degrees at ff_hot and 3.1 % of flatness. Two degrees over the phase-margin row at one corner is no margin for
+     the crossings, where the loop loses another degree or two, so it was not taken.
+
+   A wider pair at L 3 (W 60) did worse, 53.0 dB at ss_cold. A smaller RZ buys rejection with phase margin at
+   about 1 dB for 4 degrees, and the supply dip's overshoot goes the other way with RZ (section "Supply dip with VALID high").
+   The next step would be a second stage whose output follows VDD by construction, which is a redesign of
+   ``amp_stage`` rather than a resize.
 
 Settling at VALID
 -----------------
@@ -342,6 +406,36 @@ ss_cold. It read 0.69 V there and kept rising at about 55 mV/us through the rese
 the output lower, at 0.62 to 0.73 of VDD against 0.76 to 0.91 in the first (``out_at_reset_share``), but still
 at least 0.54 V above the highest VG of the run (``vg_max``). There ``reset_search_vref_min`` gives 1.054 to 1.182 V and ``reset_search_residual`` 0.005
 to 0.28 LSB (``signoff sim signoff/bandgap.toml rstsearch`` at the five corners).
+
+Supply dip with VALID high
+--------------------------
+
+The dip bench drops the supply to 1.5 V or 1.3 V for 10 us with 1 us edges, after calibration. At 1.5 V VREF
+moves by less than 2 mV. At 1.3 V, P3 has about 60 mV across it and VREF sags by 55 to 66 mV. The amplifier then
+sees b below a and drives VG to its bottom rail (10 mV at tt against the replica's 75 mV), the Miller capacitor
+takes on about 0.19 V more than in normal running, and MP2 is almost off. When the supply returns, the output
+stage first keeps pulling VG down for about 0.5 us and then pulls it up with about 2.5 uA, so VG lags its final
+value by up to 155 mV at tt and 170 mV at ss_hot for 1.5 to 3 us. P3 runs at about 7.6 uA instead of 3 uA
+meanwhile and puts about 5 pC into VREF's 30 pF, 2 pC of which refill the sag. The rest is the overshoot (86 mV at
+tt, 118 mV at ss_hot, 7 mV at ff_cold), and VREF, which is outside the loop, decays from it with its own time
+constant of 6 to 7 us. The start-up cell takes no part (its kick node stays below 3 mV).
+
+Limiting the overshoot at its cause is not cheap here. In scratch copies of the dip deck, RZ at L 600 cut it to 50
+mV at tt and 85 mV at ss_hot, but cost 2 to 8 dB of rejection at 10 kHz at every corner. A larger MP2 or tail moved
+VREF by 7 to 13 mV at trim 16, and a capacitor from VG to VDD or a smaller CC did no better. An ideal clamp that
+keeps VG within 60 mV of the replica gave 26 and 49 mV, but the two device versions tried cut the loop gain or
+broke the operating point at ss_hot. The overshoot is therefore stated in the datasheet, and VALID does not fall
+in a dip. A brown-out monitor that sees such a dip should assert rst_n, which runs calibration again.
+
+CI time
+-------
+
+The clean-clone CI took 1779 s before this work, and the planted flat-reference fault alone ran the trimstep bench
+for 12 minutes (five codes, each a DC sweep from -40 to 125 C in 5 C steps, and every point of a DC sweep ends in
+gmin stepping under the sign-off's ``hsa`` setting). The trimstep bench now sweeps in 15 C steps, which gives the
+flatness within 0.004 % of the 5 C sweep at tt and ss_hot and takes 1 min 43 s for the two corners instead of 5 min
+45 s. The tccal bench sweeps in 15 C steps too (box TC at most 0.16 ppm/C below 5 C steps over its 20 samples).
+The tc bench keeps 5 C steps, since it gives the specification's TC row.
 
 Model
 -----

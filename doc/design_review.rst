@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit work, by reading the specification and the plan and working concrete
 cases through them. A second review of the plan added cases R2-1 to R2-4. The first whole circuit was then reviewed
 by reading its netlists and running cases that the configuration did not run (RV-1 to RV-11). RV-12 came later,
-when the caloffset bench began to read VREF at VALID. Each row gives the failing case as found, its severity, what
+when the caloffset bench began to read VREF at VALID, and RV-13 to RV-19 from a review of the signed-off design
+at the process skews and in cases that the configuration did not run. Each row gives the failing case as found, its severity, what
 the design does about it, and the run that covers it. Rows and benches named here are those of
-``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row yet.
+``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row yet. Offsets and residuals written
+in LSB are units of 0.25 mV at the amplifier's input, not the trim step of 0.28 to 0.30 mV.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +203,112 @@ the design does about it, and the run that covers it. Rows and benches named her
        the run is 36 cycles instead of 16. VALID rises at 97 us.
      - Row ``cal_valid_error`` (±0.5 and ±15.5 steps) at every corner, row ``settle``; the caloffset bench at the
        crossings (``make crossings``).
+   * - RV-13
+     - At the process skew fs with slow passives, 125 C and 1.62 V, line read 8.64 mV at trim 16 and 21.7 mV at
+       code 0, the trim step was flat within 11.5 % with 3.32 mV of span, and calibration left up to 4.96 units
+       of residual. b - a moved by 0.8 mV over the supply range.
+     - serious
+     - The cause was in the DAC, not the pair: the off switch of each bit leaked a fifth of its current, through
+       a driver PMOS that leaked at 125 C with its body at VDD. The drivers are lvt W 0.42 L 1 over an lvt
+       pull-down. The pair is also L 2 now, half the gds (design notes, section "Process skews and the supply").
+     - The process skews sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V with both passives
+       in ``make crossings``; the line bench's ``vos_uv`` and ``vos_shift_uv`` at every corner.
+   * - RV-14
+     - No row held the TC of a calibrated part. Twenty samples at tt calibrated at 27 C gave 21.8 to 44.5 ppm/C.
+     - moderate
+     - A command bench calibrates each sample with the SAR, holds the code and sweeps temperature, beside the
+       mismatch-free part. The datasheet gives the errors of calibrated parts at -40, 27 and 125 C.
+     - Row ``tc_calibrated`` (20 samples at tt, at most 40 ppm/C), printed rows ``tc_calibrated_err_m40``,
+       ``_27`` and ``_125``.
+   * - RV-15
+     - A dip to 1.3 V with VALID high made VREF fall by 55 to 66 mV and overshoot by up to 118 mV on the return,
+       16 to 24 us to come back within 0.5 %. Nothing stated it.
+     - moderate
+     - The overshoot comes from the amplifier winding up while the core has no headroom. The cheapest fix found
+       (RZ at L 600) costs 2 to 8 dB of rejection at every corner, so it was not taken. The figures are stated,
+       and the port table says that VALID does not follow the supply and that a brown-out reset runs calibration
+       again.
+     - Dip bench, printed rows ``dip_excursion`` and ``dip_recovery`` at 1.5 and 1.3 V; datasheet.
+   * - RV-16
+     - The datasheet lacked the lowest supply at which VREF holds.
+     - minor
+     - A DC bench finds it at every corner.
+     - Dropout bench, printed row ``dropout_vmin`` and row ``dropout_found`` (a run that finds no knee fails);
+       datasheet.
+   * - RV-17
+     - The residual rows divided by 0.25 mV and called it an LSB, while the trim step is 0.28 to 0.30 mV. Row
+       ``cal_close_current`` said "clock stopped" but read the current while the clock ran.
+     - minor
+     - The rows keep the stricter 0.25 mV unit and name it. The close current is read from 170 to 180 us, 50 us
+       after the clock stops.
+     - Rows ``cal_offset_residual``, ``cal_offset_corners``, ``reset_search_residual`` and
+       ``cal_close_current``.
+   * - RV-18
+     - The clean-clone CI took 1779 to 1865 s, over the 30-minute aim, and the flat-reference fault alone ran the
+       trimstep bench for 12 minutes.
+     - minor
+     - The trimstep and tccal benches sweep in 15 C steps (flatness within 0.004 %, box TC within 0.16 ppm/C of
+       5 C steps). New figures come from short DC and transient benches.
+     - CI time in the README.
+   * - RV-19
+     - The DAC's V-to-I loop had no bench for its stability.
+     - minor
+     - A loop bench breaks it at the OTA's feedback input with Tian's two injections in the whole closed loop.
+     - Row ``viloop_pm`` (at least 45 degrees) at every corner; the viloop bench at the skews.
+
+The plan for the later work (curvature correction and the 1.0 V output) was reviewed the same way, by reading the
+specification and the plan and working cases by hand. None of these blocks is built yet, so each case is covered by
+the row that the plan gives it, listed in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - PR-1
+     - The buffer's first stage driving a pfet_01v8 output gate at 0.32 to 0.52 V puts its lvt pair in triode at
+       1.62 V.
+     - serious
+     - lvt PMOS for the output device and the first-stage load, or a folded first stage.
+     - ``buf_line`` and ``buf_vout`` at 1.62 V (pending, ``buf_amp``).
+   * - PR-2
+     - A correction made of two VBEs alone re-centres VREF at VG0, about 1.11 V, below 1.17 V.
+     - serious
+     - Partial weight that keeps VREF at 1.19 V or more, or a VBE/R current that lifts the level.
+     - Row ``vref_floor`` (pending, ``bg_curv``).
+   * - PR-3
+     - A part re-centred for the correction has about 400 ppm/C with the correction cut.
+     - serious
+     - No mode that cuts it: the correction is always on.
+     - ``tc_curv`` at every corner (pending, ``bg_curv``).
+   * - PR-4
+     - The correction's own error reaches VREF uncalibrated, about four times, and would take the mismatch row to
+       16.4 mV.
+     - serious
+     - ``bg_curv`` gets at most 0.44 mV sigma input-referred at full weight.
+     - Row ``mismatch`` and ``tc_calibrated`` with the correction in (pending, ``bg_curv``).
+   * - PR-5
+     - Switching P4 with buf_en puts about 40 mV on VG and a 21 mV glitch on VREF with VALID high.
+     - serious
+     - P4 and the tap stay on, and buf_en gates only the buffer.
+     - ``buf_settle`` from buf_en rising (pending, ``buf_amp``).
+   * - PR-6
+     - A cascode on the main pair does not fit at ss_cold and 1.62 V.
+     - moderate
+     - A longer pair (done: L 2, section "Process skews and the supply" of the design notes).
+     - ``trim_step_flatness``, ``line`` and the skews in ``make crossings``.
+   * - PR-7
+     - With the buffer on the part draws about 37.8 uA at tt, over the 32 uA row.
+     - moderate
+     - The supply-current row is taken with the buffer off (the power-up state); the buffer-on figure has its own
+       row of 40 uA.
+     - ``supply_current_buffered`` (pending, ``buf_amp``).
+   * - PR-8
+     - An 8 uA buffer releasing 100 uA into 100 pF rises by 0.6 V or more and takes about 10 us to return.
+     - moderate
+     - The load step is printed and stated; sink and tail are sized for it.
+     - Printed load-step row (pending, ``buf_amp``).

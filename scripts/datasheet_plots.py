@@ -101,6 +101,27 @@ def mismatch(run, out):
     save(figure, out / "mismatch.png")
 
 
+# calibrated parts over temperature, from the tccal bench's sweeps
+
+def calibrated_parts(run, out):
+    folders = sorted((run / "tccal").glob("tt_sample_*"), key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise WaveError(f"{run / 'tccal'}: no samples")
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for folder in folders:
+        sample = read_columns(folder / "sweep_sample.txt", 2)
+        free = read_columns(folder / "sweep_free.txt", 2)
+        if column(sample, 0) != column(free, 0):
+            raise WaveError(f"{folder}: the sample's and the free part's sweeps differ in temperature")
+        error = [(a - b) * 1e3 for a, b in zip(column(sample, 1), column(free, 1))]
+        axis.plot(column(sample, 0), error, color="tab:blue", alpha=0.6, linewidth=1)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF - mismatch-free VREF (mV)")
+    axis.set_title(f"{len(folders)} samples at tt, each calibrated at 27 C and held", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    save(figure, out / "calibrated_parts.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="spec folder of a signoff run, for example build/signoff/bandgap/spec")
@@ -109,7 +130,7 @@ def main():
     run, out = Path(args.run), Path(args.out)
 
     try:
-        for plot in (vref_over_temperature, loop_gain, supply_rejection, noise_density, mismatch):
+        for plot in (vref_over_temperature, loop_gain, supply_rejection, noise_density, mismatch, calibrated_parts):
             plot(run, out)
     except WaveError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

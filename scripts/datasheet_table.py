@@ -33,6 +33,14 @@ ROWS = (
     ("cal_offset_residual", "Residual offset after calibration"),
     ("caldrift_err", "VREF drift against an offset-free part, 12 steps of offset"),
     ("model_agreement", "Real-number model against the transistors"),
+    ("tc_calibrated", "Temperature coefficient of calibrated parts, 20 samples"),
+    ("tc_calibrated_err_m40", "Calibrated error under mismatch at -40 C, 20 samples"),
+    ("tc_calibrated_err_27", "Calibrated error under mismatch at 27 C, 20 samples"),
+    ("tc_calibrated_err_125", "Calibrated error under mismatch at 125 C, 20 samples"),
+    ("dip_excursion", "Largest VREF excursion in a 10 us supply dip to 1.5 V and to 1.3 V"),
+    ("dip_recovery", "Recovery within 0.5 % after the dip"),
+    ("dropout_vmin", "Lowest supply with VREF within 0.5 % of its 1.62 V value"),
+    ("viloop_pm", "Phase margin of the DAC's V-to-I loop"),
 )
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")

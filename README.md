@@ -42,9 +42,9 @@ nulled when hot.
 | `bg_filter` | `xschem/bg_filter.sch` | a 30 pF MIM capacitor on VREF |
 | `bg_startup` | `xschem/bg_startup.sch` | pulls VG down while the sensed core current is below 4 to 15 % of its running value (by corner), with hysteresis |
 | `bg_bias` | `xschem/bg_bias.sch` | cascoded delta-VGS cell (n·VT·ln 8 across Rp), the park replica `vpark` (four mirror units as diodes), the flat reference `vflat` (VBE plus the cell's PTAT current across Rfl) |
-| `amp_pair` | `xschem/amp_pair.sch`, `layout/core.tcl` | nfet_01v8_lvt pair, 80 um² a side in two halves, common centroid with dummies; drawn |
+| `amp_pair` | `xschem/amp_pair.sch`, `layout/core.tcl` | nfet_01v8_lvt pair at L 2, 160 um² a side in two halves, common centroid with dummies; drawn |
 | `amp_stage` | `xschem/amp_stage.sch` | mirror load, tail, cascoded second stage, switched Miller Cc and Rz, park to `vpark`, d1 tied to d2 in park and at each trial (eq), output divider during the search |
-| `cal_dac` | `xschem/cal_dac.sch` | OTA forcing `vflat` across RX, 64-unit diode, 5-bit binary unit DAC into the first stage (about 0.29 mV a code), cascode switches, a half step during the search |
+| `cal_dac` | `xschem/cal_dac.sch` | OTA forcing `vflat` across RX, 64-unit diode, 5-bit binary unit DAC into the first stage (about 0.29 mV a code), cascode switches driven from the icas rail, a half step during the search |
 | `cal_comp` | `xschem/cal_comp.sch` | preamplifier, StrongARM latch and set-reset latch, power-gated |
 | `cal_div` | `xschem/cal_div.sch` | res_high_po divider to VDD/2, switched off |
 | `cal_switch` | `xschem/cal_switch.sch` | SW_SEL and SW_TIE (lvt transmission gates), SW_HOLD (series NMOS) |
@@ -64,7 +64,7 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | vref | output | the reference; it drives gates only. Its output resistance is 168 to 215 kOhm (100 nA of DC load moves it by 17 to 22 mV), and a 30 pF filter capacitor sits inside. Up to 2 pF of external load |
 | clk | input | 1 MHz. It must run until VALID is high and may stop after that. A clock that stops during the search leaves the comparator and divider on (about 50 uA) with the loop open |
 | rst_n | input | low parks the amplifier output at the replica of VG and restarts calibration on release. It must stay low until VDD is within 1.62 to 1.98 V (a power-on reset's release); released during the ramp, the part calibrates at the wrong supply |
-| valid | output | high 36 cycles after the loop is closed |
+| valid | output | high 36 cycles after the loop is closed. It does not follow the supply: a dip to 1.3 V leaves it high while VREF falls and overshoots (see "Supply dips" below), so the brown-out monitor should assert rst_n, which runs calibration again |
 | trim[4:0] | output | the code that calibration found (16 is no correction) |
 
 ### Calibration sequence
@@ -86,68 +86,94 @@ VALID"). Row `cal_valid_error` holds VREF at VALID within 1 mV of final at the e
 
 ## Results
 
-The figures below come from the clean-clone CI run of this tree (`.ci/run`, which runs `signoff run
-signoff/bandgap.toml` at every corner), with the three drawn core leaves (`bg_qarray`, `bg_rarray`, `amp_pair`)
-simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic. The nets
-between blocks, which no layout draws yet, keep their estimated wire loads in `bandgap_analog`. Signoff reports the
-figures as "on the schematic" because not every block is drawn. The model's figure compares the model with that
-same netlist. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V,
-125 C) and ff_cold (ff with slow passives, 1.98 V, -40 C). The run ended in SIGNOFF PASS.
+The figures below come from `signoff run signoff/bandgap.toml` on this tree, the run that `.ci/run` makes, with
+the three drawn core leaves (`bg_qarray`, `bg_rarray`, `amp_pair`) simulated from their extracted layouts (Magic,
+capacitance only) and every other block from its schematic. The nets between blocks, which no layout draws yet,
+keep their estimated wire loads in `bandgap_analog`. Signoff reports the figures as "on the schematic" because not
+every block is drawn. The model's figure compares the model with that same netlist. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and ff_cold (ff with slow passives, 1.98
+V, -40 C).
 
 | row | limit | result | worst corner | status |
 |---|---|---|---|---|
-| VREF at 27 C, typical (startup) | 1.17 to 1.27 V | 1.2382 V | tt | met |
-| VREF at every corner (startup) | 1.17 to 1.27 V | 1.2331 to 1.2382 V | ff_cold | met |
-| box TC, -40 to 125 C, trim 16 (tc) | ≤ 80 ppm/C | 22.7 to 25.2 ppm/C | ff_cold | met |
-| TC at typical, stretch (tc) | ≤ 40 ppm/C | 22.8 ppm/C | tt | met |
-| mismatch, 20 seeds, after calibration (mc) | ≤ 12 mV | 0.04 to 8.27 mV | tt sample 11 | met |
-| mismatch before calibration, printed beside (mc) | none | -22.5 to +22.1 mV | tt | printed |
-| line, 1.62 to 1.98 V at -40 and 125 C (line) | ≤ 3 mV | 0.05 to 0.67 mV | ss, -40 C | met |
-| loop phase margin, 2 pF on VREF (loop) | ≥ 50° | 64.4 to 88.4° | ff_hot | met |
+| VREF at 27 C, typical (startup) | 1.17 to 1.27 V | 1.2406 V | tt | met |
+| VREF at every corner (startup) | 1.17 to 1.27 V | 1.2328 to 1.2406 V | ff_cold | met |
+| box TC, -40 to 125 C, trim 16 (tc) | ≤ 80 ppm/C | 21.8 to 23.0 ppm/C | ff_cold | met |
+| TC at typical, stretch (tc) | ≤ 40 ppm/C | 22.1 ppm/C | tt | met |
+| mismatch, 20 seeds, after calibration (mc) | ≤ 12 mV | 0.64 to 5.52 mV | tt sample 11 | met |
+| mismatch before calibration, printed beside (mc) | none | -12.5 to +14.9 mV | tt | printed |
+| line, 1.62 to 1.98 V at -40 and 125 C (line) | ≤ 3 mV | 0.05 to 0.50 mV | ss, -40 C | met |
+| loop phase margin, 2 pF on VREF (loop) | ≥ 50° | 62.8 to 87.1° | ff_hot | met |
 | settling from a 10 us ramp (startup) | ≤ 100 us | 97.0 us | every corner | met |
-| supply current, clock stopped (startup) | ≤ 32 uA | 23.8 uA | tt | met |
-| PSRR at 10 kHz, stretch (psrr) | ≥ 55 dB | 49.8 to 60.0 dB | ss_cold | **unmet** at ss_cold and ff_cold |
-| model against transistors, -40 to 125 C, codes 4, 16, 28 (model) | ≤ 2 mV | 0.55 mV | tt | met |
+| supply current, clock stopped (startup) | ≤ 32 uA | 23.9 uA | tt | met |
+| PSRR at 10 kHz, stretch (psrr) | ≥ 55 dB | 51.1 to 59.3 dB | ss_cold | **unmet** at ss_cold (51.1 dB) and ff_cold (54.9 dB) |
+| model against transistors, -40 to 125 C, codes 4, 16, 28 (model) | ≤ 2 mV | 0.73 mV | tt | met |
 | SAR bench failures (logic) | 0 | 0 | | met |
 | unknown outputs after reset (logic) | 0 | 0 | | met |
 | routing violations (flow) | 0 | 0 | | met |
 | setup slack, slow library, 5 % derate (flow) | ≥ 0 ns | 246.61 ns | | met |
 | hold slack, fast library, 5 % derate (flow) | ≥ 0 ns | 0.187 ns | | met |
 
-The planted faults (`signoff run` faults check) were all caught: the DAC's flat reference resistor typed a tenth of its
-length (`trim_step_flatness`), a VREF mirror branch one unit short (`tc`, which moves the model's mirror ratio) and the
-SAR keeping its bit on the wrong comparator sense (`logic_bench`).
+The planted faults (`signoff run` faults check) are a DAC flat-reference resistor typed a tenth of its length
+(`trim_step_flatness`), a VREF mirror branch one unit short (`tc`, which moves the model's mirror ratio) and the SAR
+keeping its bit on the wrong comparator sense (`logic_bench`). The sign-off run of this
+tree caught all three: `trim_step_flatness` read 16.4 to 17.6 %, `tc` 410 to 419 ppm/C and `logic_bench` 14829
+failures.
 
-Rows of our own, for the design review's findings (every corner):
+Rows of our own, for the design review's findings (every corner unless stated). Planted offsets and residuals are
+in units of 0.25 mV at the amplifier's input, a little under the trim step of 0.28 to 0.30 mV.
 
 | row (bench) | limit | result | worst corner |
 |---|---|---|---|
-| `cal_offset_residual` (caloffset, -15.5, -0.5, +0.5, +15.5 LSB planted) | ≤ 1 LSB | 0.01 to 0.51 LSB | ss_hot |
-| `cal_offset_corners` (caloffset, ±12 LSB) | ≤ 1 LSB | 0.005 to 0.48 LSB | ff_hot |
-| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.001 to 0.62 mV | ss_hot, +15.5 LSB |
-| `cal_close_vref` (caloffset) | 1.17 to 1.27 V | 1.2328 to 1.2402 V | |
-| `cal_close_current` (caloffset) | ≥ 5 uA | 17.4 to 33.9 uA | ss_cold |
-| `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 1.054 to 1.182 V | ss_cold |
-| `reset_search_residual` (rstsearch) | ≤ 1 LSB | 0.005 to 0.28 LSB | tt |
-| `reset_hold_vref_max` (rsthold, 20 us of held reset after VALID) | ≤ 1.30 V | 1.247 to 1.256 V | ff_hot |
+| `cal_offset_residual` (caloffset, -15.5, -0.5, +0.5, +15.5 units planted) | ≤ 1 × 0.25 mV | 0.03 to 0.69 × 0.25 mV | ss_cold, -15.5 |
+| `cal_offset_corners` (caloffset, ±12 units, 3 mV) | ≤ 1 × 0.25 mV | 0.07 to 0.41 × 0.25 mV | ss_cold |
+| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.002 to 0.64 mV | ss_hot, +15.5 |
+| `cal_close_vref` (caloffset) | 1.17 to 1.27 V | 1.2330 to 1.2403 V | |
+| `cal_close_current` (caloffset, 50 us after the clock stops) | ≥ 5 uA | 17.4 to 33.9 uA | ss_cold |
+| `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 1.054 to 1.180 V | ss_cold |
+| `reset_search_residual` (rstsearch) | ≤ 1 × 0.25 mV | 0.07 to 0.37 × 0.25 mV | ss_cold |
+| `reset_hold_vref_max` (rsthold, 20 us of held reset after VALID) | ≤ 1.30 V | 1.247 to 1.257 V | tt |
 | `reset_hold_current` (rsthold) | ≤ 32 uA | 12.6 to 27.8 uA | ff_hot |
-| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.003 to 0.025 mV | ff_cold |
-| `line_codes` (line at codes 0 and 31, -40 and 125 C) | ≤ 3 mV | 0.14 to 1.58 mV | ss, -40 C, code 31 |
-| `trim_step_flatness` (trimstep, -40 to 125 C) | ≤ 4 % | 0.64 to 2.06 % | ff_hot |
-| `trim_span` (trimstep, smaller side about code 16) | ≥ 3.9 mV | 4.17 to 4.54 mV | ff_cold |
-| `caldrift_tc` (caldrift, ±12 steps, calibrated at -40 or 125 C, held) | ≤ 80 ppm/C | 24.4 to 29.0 ppm/C | ff_cold |
-| `caldrift_err` (caldrift, against the offset-free part) | ≤ 3 mV | 0.41 to 1.34 mV | ff_hot |
-| `noise_wideband`, stretch (noise, 10 Hz to 1 MHz) | ≤ 200 uV rms | 152 to 193 uV rms | ff_hot |
+| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.003 to 0.039 mV | ff_cold |
+| `line_codes` (line at codes 0 and 31, -40 and 125 C) | ≤ 3 mV | 0.13 to 1.43 mV | ss, -40 C, code 31 |
+| `trim_step_flatness` (trimstep, -40 to 125 C in 15 C steps) | ≤ 4 % | 0.63 to 1.49 % | ss |
+| `trim_span` (trimstep, smaller side about code 16) | ≥ 3.9 mV | 4.26 to 4.55 mV | ff_cold |
+| `caldrift_tc` (caldrift, ±12 steps, calibrated at -40 or 125 C, held) | ≤ 80 ppm/C | 24.4 to 26.3 ppm/C | ss_cold |
+| `caldrift_err` (caldrift, against the offset-free part) | ≤ 3 mV | 0.40 to 0.99 mV | ss_cold |
+| `viloop_pm` (viloop, the DAC's V-to-I loop broken at the OTA's feedback input) | ≥ 45° | 73.6 to 80.3° | ff_hot |
+| `tc_calibrated` (tccal, 20 samples at tt, each calibrated at 27 C and held) | ≤ 40 ppm/C | 20.7 to 35.2 ppm/C | sample 12 |
+| `tc_calibrated_err_m40`, `_27`, `_125`, printed (tccal, against the mismatch-free part) | none | -5.20 to +6.02, -5.20 to +5.55, -8.21 to +5.15 mV | |
+| `dip_excursion`, printed (dip, 10 us to 1.5 V and to 1.3 V with VALID high) | none | 1.5 to 9.2 mV at 1.5 V, 55 to 234 mV at 1.3 V | ff_hot, 1.3 V |
+| `dip_recovery`, printed (dip, back within 0.5 % after the supply returns) | none | 0 to 0.3 us at 1.5 V, 6.9 to 24.1 us at 1.3 V | ss_hot, 1.3 V |
+| `dropout_vmin`, printed (dropout, VREF within 0.5 % of its 1.62 V value) | none | 1.343 to 1.368 V | ss_cold |
+| `dropout_found` (dropout, the knee found inside the sweep) | 1.0 to 1.62 V | 1.343 to 1.368 V | |
+| `noise_wideband`, stretch (noise, 10 Hz to 1 MHz) | ≤ 200 uV rms | 151 to 191 uV rms | ff_hot |
 
-The noise bench also prints 1.25 to 1.54 uV/√Hz at 1 kHz and 75 to 100 uV rms from 0.1 to 10 Hz, all from `.noise`
+The noise bench also prints 1.23 to 1.54 uV/√Hz at 1 kHz and 70 to 99 uV rms from 0.1 to 10 Hz, all from `.noise`
 in closed loop. The trim step is 0.29 mV at tt (0.28 to 0.30 mV over the corners), so 15.5 steps cover ±3.9 mV with
-the amplifier's own offset (within ±0.3 mV) to spare. The datasheet (`doc/datasheet.rst`) gives the same figures as
-min, typical and max with the load and noise figures beside them.
+the amplifier's own offset (within ±0.3 mV) to spare. The line bench also prints the amplifier's offset in closed
+loop (`vos_uv`, b - a at trim 16): 177 to 284 uV at -40 C and -204 to -47 uV at 125 C over the five corners, so the
+trim range stays centred. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max with
+the load and noise figures beside them.
 
-Whatever is not met or not built is listed in `signoff/pending`, which CI prints first. It holds one item, the
-stretch row `psrr` at ss_cold and ff_cold, with its best figure and the three repairs that were tried (design notes,
-section "Supply rejection"). A stretch row gates nothing, so `signoff run --release` ends in SIGNOFF PASS on both
-configurations of this tree with that row printed as missed.
+### Supply dips, dropout and calibrated parts
+
+VALID does not follow the supply. A dip to 1.5 V for 10 us moves VREF by less than 10 mV and it is back within 0.5
+% within 0.4 us. A dip to 1.3 V takes the core out of headroom, and VREF falls by 55 to 95 mV and, when the supply returns,
+overshoots by up to 124 mV (234 mV at ff_hot, where the dip starts from 1.98 V) before it settles within 0.5 % in 7
+to 24 us, while VALID stays high. The brown-out monitor should therefore assert rst_n on such a dip, which runs the
+calibration again. The overshoot comes from the amplifier winding up while the core has no headroom (design notes,
+section "Supply dip with VALID high"). VREF holds within 0.5 % of its 1.62 V value down to 1.343 to 1.368 V.
+
+Each mismatch sample that the SAR calibrates at 27 C and holds keeps a box TC of 20.7 to 35.2 ppm/C (22.1 for the
+mismatch-free part). Calibration nulls only the amplifier's offset, so the mirror, resistor and pnp mismatch stay:
+a calibrated part sits -5.2 to +5.5 mV from the mismatch-free part at 27 C and -8.2 to +5.1 mV at 125 C.
+
+Whatever is not met or not built is listed in `signoff/pending`, which CI prints first. It holds the stretch row
+`psrr` at ss_cold and ff_cold, with its best figure and the repairs that were tried (design notes, section "Supply
+rejection"), and the blocks of the later work that are not built yet (`bg_curv`, `bg_tap`, `buf_amp`). A stretch
+row gates nothing and signoff prints the unbuilt blocks' keys without judging them, so the sign-off run of this tree
+ends in SIGNOFF PASS.
 
 ### The drawn core
 
@@ -161,7 +187,7 @@ row on each block, with a planted layout fault that the pnp row catches.
 |---|---|---|
 | `qarray_dvbe` (Q2's eight against Q1 at equal PTAT currents, against VT ln 8) | ≤ 3 % | 1.16 to 1.69 % over the corners |
 | `rarray_ratio` (R2/R1 against 39/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
-| `pair_offset` (20 mismatch samples at tt) | ≤ 3 mV | 0.10 to 1.88 mV |
+| `pair_offset` (20 mismatch samples at tt, the pair at L 2) | ≤ 3 mV | 0.08 to 1.38 mV |
 
 ### Physical flow
 
@@ -237,21 +263,22 @@ closed-loop sweep.
 | R2/R1, R1's TC | resistor array at a PTAT current | 9.75, 490 ppm/K |
 | ln N | pnp array, (VBE1 - VBE2) / VT at the core current | 2.107 |
 | M | mirror with its drains at the core's voltages | 1.000 |
-| Vos_amp | amplifier with its bias and DAC at code 16, output held at VG | -141 uV |
-| LSB and its TC | the same at codes 8 and 24 | 291.5 uV, 189 ppm/K |
-| S_line | mirror and amplifier 50 mV either side of VDD | -0.87 mV/V |
+| Vos_amp | amplifier with its bias and DAC at code 16, output held at VG | -118 uV |
+| LSB and its TC | the same at codes 8 and 24 | 294.9 uV, -50 ppm/K |
+| S_line | mirror and amplifier 50 mV either side of VDD | -0.64 mV/V |
 | TAU | R2 plus Q3's emitter resistance on the filter capacitor and 2 pF | 5.79 us |
-| CMP_NOISE | `.noise` of the amplifier and the comparator's preamplifier in the search state, 25 kHz to 1 GHz | 36 uV (0.12 steps) |
+| CMP_NOISE | `.noise` of the amplifier and the comparator's preamplifier in the search state, 25 kHz to 1 GHz | 32 uV (0.11 steps) |
 
-In the clean-clone CI run `err_mv` is 0.55 mV at tt (0.20, 0.06 and 0.55 mV at codes 4, 16 and 28), and the
-decision noise is 0.12 steps. The row holds at tt only, so CI runs the bench there alone. Run by itself at the
-other corners (`make model CORNER=...`), the bench gave 0.86 mV at ss_cold and ss_hot, 0.51 mV at ff_hot and
-0.45 mV at ff_cold, with at most 0.15 steps of decision noise. CMP_NOISE is an estimate, because ngspice devices
+In the sign-off run of this tree `err_mv` is 0.73 mV at tt (0.41, 0.06 and 0.73 mV at codes 4, 16 and 28), and
+the decision noise is 0.11 steps. The row holds at tt only, so CI runs the bench there alone. Run by itself at the
+other corners (`make model CORNER=...`) on the circuit before the DAC's drivers and the pair changed, the bench gave
+0.86 mV at ss_cold and ss_hot, 0.51 mV at ff_hot and 0.45 mV at ff_cold, with at most 0.15 steps of decision noise;
+those runs were not repeated on this tree. CMP_NOISE is an estimate, because ngspice devices
 make no noise in a transient. The defaults of the
 model are the tt figures, rounded, except that Vos_amp and the step's TC default to zero, so that vos and LSB alone
 set the code in a logic bench.
 
-TAU matters for VALID. A step of 15.5 LSB at the input moves VREF by 34 to 43 mV at the close, and VREF's node then
+TAU matters for VALID. A step of 15.5 units of 0.25 mV at the input moves VREF by 34 to 43 mV at the close, and VREF's node then
 settles with 5.7 us at tt and 7.4 us at ss_hot, so the run phase is 36 cycles (see the design notes, section
 "Settling at VALID").
 
