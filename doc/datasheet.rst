@@ -229,9 +229,8 @@ Calibration records from the model
 ----------------------------------
 
 Calibration over the whole offset range takes too long on transistors, so these records run the SAR's RTL around
-the real-number model in Icarus (``make model-records``). They were made with the model fitted to the circuit before the DAC's switch drivers and
-the input pair changed, and were not repeated on this tree. The model's parameters come from its block runs at tt,
-and its comparator has Gaussian decision noise of 36 uV rms (0.12 steps), which is an estimate from ``.noise`` of
+the real-number model in Icarus (``make model-records``). The model's parameters come from its block runs at tt,
+and its comparator has Gaussian decision noise of 32 uV rms (0.11 steps), which is an estimate from ``.noise`` of
 the amplifier and the comparator's preamplifier as they stand in the search, because ngspice's devices are silent
 in a transient. An ideal part is the same model with the amplifier's own offset cancelled and the trim at 16.
 
@@ -243,13 +242,13 @@ in a transient. An ideal part is the same model with the amplifier's own offset 
    * - Record
      - Result
    * - Planted offsets from -7.0 to +7.0 mV in quarter steps (1.5 times the DAC range, both signs), at 27 C
-     - within 2.18 mV of the ideal part wherever the code is between 1 and 30; beyond about ±4.5 mV the code
+     - within 1.96 mV of the ideal part wherever the code is between 1 and 30; beyond about ±4.5 mV the code
        stays at 0 or 31 and the error grows by 10.2 mV per mV of offset
    * - Offsets of ±3, ±6, ±12 and ±15 steps calibrated at -40, 27 and 125 C, code held, swept from -40 to 125 C
-     - box TC 22.2 to 27.0 ppm/C, and VREF less the offset-free part's spreads by at most 1.40 mV over
-       temperature (the trim step's own coefficient of 189 ppm/K times the correction)
+     - box TC 21.6 to 23.2 ppm/C, and VREF less the offset-free part's spreads by at most 0.37 mV over
+       temperature (the trim step's own coefficient of -50 ppm/K times the correction)
    * - 500 Gaussian offsets, sigma 1.15 mV, at 27 C
-     - error from the ideal part: mean 0.00 mV, sigma 0.95 mV, worst 2.39 mV; no part at code 0 or 31
+     - error from the ideal part: mean -0.03 mV, sigma 0.94 mV, worst 2.41 mV; no part at code 0 or 31
 
 The decision noise widens the residual beyond the half step (1.49 mV at VREF) that a silent comparator would
 leave.

@@ -455,7 +455,7 @@ A DC servo that carried the divider's noise
    The first decision-noise run gave 199 uV rms (0.68 steps). The servo that holds the amplifier output at the
    comparator's threshold compared a filtered copy of the output with the divider node itself, so the divider's
    noise reached the input with a gain of 1000. Both inputs of the servo now go through noiseless 1 GOhm and 1 F
-   filters, and the estimate is 36 uV (0.12 steps, tt).
+   filters, and the estimate was 36 uV (0.12 steps, tt), and is 32 uV (0.11 steps) on this tree.
 
 Runs outside CI
 ---------------
@@ -489,10 +489,12 @@ Mismatch on other seeds (``make mc100``)
    before the bit timing was lengthened the ss_cold set had one sample at 12.25 mV (see below).
 
 Calibration records on the model (``make model-records``)
-   The SAR's RTL around the model with the tt parameters and 36 uV of decision noise: planted offsets over 1.5
-   times the DAC range end within 2.18 mV of the ideal part wherever the code is 1 to 30, offsets of up to 15 steps
-   calibrated at -40, 27 or 125 C drift by at most 1.40 mV against the offset-free part over temperature, and 500
-   Gaussian offsets (sigma 1.15 mV) give an error sigma of 0.95 mV, worst 2.39 mV.
+   The SAR's RTL around the model with the tt parameters of this tree and 32 uV of decision noise: planted
+   offsets over 1.5 times the DAC range end within 1.96 mV of the ideal part wherever the code is 1 to 30, offsets
+   of up to 15 steps calibrated at -40, 27 or 125 C drift by at most 0.37 mV against the offset-free part over
+   temperature, and 500 Gaussian offsets (sigma 1.15 mV) give an error sigma of 0.94 mV, worst 2.41 mV. The drift
+   was 1.40 mV before the DAC's drivers changed, when the step's own coefficient was 189 ppm/K. It is now -50
+   ppm/K.
 
 A missed bit at ss_cold under mismatch
    In the first 20 mismatch samples at ss_cold (``make mc100``, seed 2001) one sample ended 12.25 mV from the

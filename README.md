@@ -286,14 +286,14 @@ settles with 5.7 us at tt and 7.4 us at ss_hot, so the run phase is 36 cycles (s
 
 Calibration over the whole offset range is too long for transistors in CI, so `make model-records` runs the SAR's
 RTL around the model in Icarus, with the parameters that the model bench fits at tt and the comparator's decision
-noise estimated from `.noise` (36 uV rms, 0.12 steps). It compares each part with an ideal one (the amplifier's own
+noise estimated from `.noise` (32 uV rms, 0.11 steps). It compares each part with an ideal one (the amplifier's own
 offset cancelled, trim at 16) and with an offset-free part calibrated alongside.
 
 | record (model, tt parameters) | result |
 |---|---|
-| planted offsets from -7.0 to +7.0 mV in quarter steps, 27 C | within 2.18 mV of the ideal part wherever the code is 1 to 30, codes 0 to 31 over the sweep |
-| ±3, ±6, ±12 and ±15 steps calibrated at -40, 27 and 125 C, held, -40 to 125 C | box TC 22.2 to 27.0 ppm/C; VREF less the offset-free part spreads by at most 1.40 mV |
-| 500 Gaussian offsets, sigma 1.15 mV, 27 C | error from the ideal part sigma 0.95 mV, worst 2.39 mV, none at code 0 or 31 |
+| planted offsets from -7.0 to +7.0 mV in quarter steps, 27 C | within 1.96 mV of the ideal part wherever the code is 1 to 30, codes 0 to 31 over the sweep |
+| ±3, ±6, ±12 and ±15 steps calibrated at -40, 27 and 125 C, held, -40 to 125 C | box TC 21.6 to 23.2 ppm/C; VREF less the offset-free part spreads by at most 0.37 mV |
+| 500 Gaussian offsets, sigma 1.15 mV, 27 C | error from the ideal part sigma 0.94 mV, worst 2.41 mV, none at code 0 or 31 |
 
 A silent comparator would leave at most half a step, 1.49 mV at VREF; the decision noise widens that. The plot is
 `doc/model_calibration.png`.
