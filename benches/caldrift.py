@@ -7,7 +7,7 @@ temperature: the spread of their difference over temperature, and the offset par
 """
 import sys
 
-from spicerun import ROOT, BenchError, box_tc_ppm, deck, replace_once, signoff_inputs, simulate, sweep
+from spicerun import ROOT, BenchError, box_tc_ppm, deck, replace_once, run_command_bench, simulate, sweep
 from spicerun import read_sweep  # noqa: F401  (the tests read sweeps through this module)
 
 CAL_BODY = ROOT / "benches" / "caldrift_cal.sp"
@@ -37,32 +37,22 @@ def figures(sweeps):
     return {"tc_ppm": max(tcs), "err_mv": max(drifts)}
 
 
-def main():
-    try:
-        header, netlist, folder = signoff_inputs()
-    except (BenchError, OSError) as error:
-        print(f"caldrift: {error}", file=sys.stderr)
-        return 2
-
+def measure(header, netlist, folder):
     sweeps = {}
-    try:
-        for cal_temp in CAL_TEMPS:
-            cal_header = replace_once(header, r"^\.temp\s+\S+", f".temp {cal_temp}", ".temp")
-            for offset in (0,) + OFFSETS_LSB:
-                label = f"t{cal_temp}_v{offset}".replace("-", "m")
-                params = (("vos_lsb", offset), ("lsb", LSB))
-                code = simulate(f"cal_{label}", deck(CAL_BODY, cal_header, netlist, params), folder, ("code",))["code"]
-                sweeps[(cal_temp, offset)] = sweep(
-                    f"sweep_{label}", deck(SWEEP_BODY, header, netlist, params + (("code", int(code)),)), folder)
-                print(f"code_{label} = {int(code)}")
-        results = figures(sweeps)
-    except (BenchError, OSError) as error:
-        print(f"caldrift: {error}", file=sys.stderr)
-        return 1
+    for cal_temp in CAL_TEMPS:
+        cal_header = replace_once(header, r"^\.temp\s+\S+", f".temp {cal_temp}", ".temp")
+        for offset in (0,) + OFFSETS_LSB:
+            label = f"t{cal_temp}_v{offset}".replace("-", "m")
+            params = (("vos_lsb", offset), ("lsb", LSB))
+            code = simulate(f"cal_{label}", deck(CAL_BODY, cal_header, netlist, params), folder, ("code",))["code"]
+            sweeps[(cal_temp, offset)] = sweep(
+                f"sweep_{label}", deck(SWEEP_BODY, header, netlist, params + (("code", int(code)),)), folder)
+            print(f"code_{label} = {int(code)}")
+    return figures(sweeps)
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return run_command_bench("caldrift", measure)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +24,24 @@ def signoff_inputs():
                 Path(os.environ.get("SIGNOFF_DIR", ".")))
     except KeyError as missing:
         raise BenchError(f"{missing} is not set") from None
+
+
+def run_command_bench(name, measure):
+    """Runs measure(header, netlist, folder) on signoff's inputs and prints its figures; the exit status."""
+    try:
+        header, netlist, folder = signoff_inputs()
+    except (BenchError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+    try:
+        results = measure(header, netlist, folder)
+    except (BenchError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in results.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def read_figures(log, names):

@@ -6,7 +6,7 @@ on the same header with MC_MM_SWITCH set to 0, because d_cosim cannot start twic
 """
 import sys
 
-from spicerun import (NOMINAL_C, ROOT, BenchError, at, box_tc_ppm, deck, replace_once, signoff_inputs, simulate,
+from spicerun import (NOMINAL_C, ROOT, BenchError, at, box_tc_ppm, deck, replace_once, run_command_bench, simulate,
                       sweep, without_mismatch)
 
 CAL_BODY = ROOT / "benches" / "caldrift_cal.sp"
@@ -38,23 +38,14 @@ def calibrate_and_sweep(label, header, netlist, folder):
     return code, temps, vrefs
 
 
-def main():
-    try:
-        header, netlist, folder = signoff_inputs()
-    except (BenchError, OSError) as error:
-        print(f"tccal: {error}", file=sys.stderr)
-        return 2
-    try:
-        sample = calibrate_and_sweep("sample", header, netlist, folder)
-        free = calibrate_and_sweep("free", without_mismatch(header), netlist, folder)
-        results = figures(*sample, *free)
-    except (BenchError, OSError) as error:
-        print(f"tccal: {error}", file=sys.stderr)
-        return 1
+def measure(header, netlist, folder):
+    sample = calibrate_and_sweep("sample", header, netlist, folder)
+    free = calibrate_and_sweep("free", without_mismatch(header), netlist, folder)
+    return figures(*sample, *free)
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return run_command_bench("tccal", measure)
 
 
 if __name__ == "__main__":
