@@ -461,32 +461,41 @@ Runs outside CI
 ---------------
 
 These runs use the circuit as committed, with the three drawn leaves extracted, and are repeated with the make
-targets named. Nothing in them gates CI. The loop, line and trimstep benches at the crossings ran with the
-34-cycle run phase, which none of them reads. Every other run here used the wait of 6 cycles and the run of 36.
+targets named. Nothing in them gates CI.
 
 Crossings (``make crossings``, ``crossings/crossings.toml``)
-   The startup, loop, line, trimstep, caloffset and rsthold benches ran at eight crossings that no locked corner
-   covers: ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with typical passives at -40 C and 1.98 V, tt with
-   slow passives at -40 C and 1.98 V, ss with fast passives at -40 C and at 125 C (1.62 V), and ff with slow
-   passives at 125 C and 1.98 V and at -40 C and 1.62 V. Every row was met: VREF 1.2324 to 1.2381 V, line at most
-   0.86 mV (1.81 mV at code 31), phase margin 63.1 degrees or more, settling 97.0 us, residual at most 0.67 LSB
-   (±0.5, ±12 and ±15.5 steps), VREF at VALID within 0.86 mV of final with offsets planted and within 0.08 mV
-   without, VREF at most 1.2612 V through the held reset, trim step flat within 2.03 % with a span of 4.17 mV or
-   more. The supply current row, which applies at typical only, read 33.2 uA at ff, 125 C, 1.62 V and 34.0 uA at
-   ss with fast passives at 125 C (17.2 to 34.0 uA over the crossings).
+   The startup, loop, line, trimstep, caloffset, rsthold and viloop benches ran at eight crossings that no locked
+   corner covers: ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with typical passives at -40 C and 1.98 V, tt
+   with slow passives at -40 C and 1.98 V, ss with fast passives at -40 C and at 125 C (1.62 V), and ff with slow
+   passives at 125 C and 1.98 V and at -40 C and 1.62 V. Every row was met: VREF 1.2325 to 1.2386 V, line at most
+   0.64 mV (1.58 mV at code 31), phase margin 61.4 degrees or more, settling 97.0 us, residual at most 0.68 units
+   (±0.5, ±12 and ±15.5 steps), VREF at VALID within 0.88 mV of final with offsets planted and within 0.10 mV
+   without, VREF at most 1.2615 V through the held reset, trim step flat within 1.83 % with a span of 4.26 mV or
+   more, and 73.6 degrees or more on the V-to-I loop. The supply current row, which applies at typical only, read
+   34.0 uA at ss with fast passives at 125 C (17.2 to 34.0 uA over the crossings).
+
+Process skews (``make crossings``, the same benches)
+   sf and fs at -40 C and 1.62 V, at 125 C and 1.62 V and at 125 C and 1.98 V, each with slow and with fast
+   passives. Every row was met: VREF 1.2306 to 1.2378 V, line at most 0.57 mV (1.51 mV at code 31), 0.06 mV at fs
+   with slow passives, 125 C, 1.62 V, phase margin 60.6 degrees or more, settling 97.0 us, residual at most 0.69
+   units, VREF at VALID within 0.84 mV of final, VREF at most 1.2624 V through the held reset, trim step flat within
+   1.95 % with a span of 4.31 mV or more, and 75.9 degrees or more on the V-to-I loop. The V-to-I loop's DC gain
+   falls to 35.5 dB at fs, 125 C (62.5 dB at tt), because its OTA's mirror load is squeezed by a forcing gate near
+   VDD; x then sits 2.3 mV above vflat, 0.2 % of the unit current. The supply current read up to 34.3 uA at fs with
+   fast passives, 125 C, 1.98 V (17.1 to 34.3 uA over the skews).
 
 Supply ramps (``make crossings``, ramp bench)
    Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners: VALID 87 us after the
-   ramp's end, VREF 1.2331 to 1.2382 V, the same codes and residuals as the 10 us ramp (at most 0.46 LSB), and
-   VREF at most 1.2563 V after the ramp. An earlier 1 ms run at ff_hot reported VALID during the ramp: its ratio
+   ramp's end, VREF 1.2328 to 1.2406 V, the same codes and residuals as the 10 us ramp (at most 0.47 units), and
+   VREF at most 1.2573 V after the ramp. An earlier 1 ms run at ff_hot reported VALID during the ramp: its ratio
    measure (VALID over VDD) tripped while VDD was a few millivolts and leakage held VALID at a share of it. The
    bench now measures VALID against half the final supply.
 
 Mismatch on other seeds (``make mc100``)
-   100 samples at tt (seed 1001): after calibration 0.00 to 7.36 mV from the mismatch-free part (sigma 1.45 mV),
-   before it -22.7 to +25.4 mV, codes 6 to 24. 20 samples at ss_cold (seed 2001): 0.05 to 7.14 mV (sigma 2.15
-   mV). 20 samples at ff_cold (seed 3001): 0.31 to 4.92 mV (sigma 1.36 mV). The row of 12 mV applies at 27 C;
-   before the bit timing was lengthened the ss_cold set had one sample at 12.25 mV (see below).
+   100 samples at tt (seed 1001): after calibration 0.01 to 6.41 mV from the mismatch-free part (2.47 mV rms),
+   before it -23.6 to +20.0 mV. 20 samples at ss_cold (seed 2001): 0.06 to 5.63 mV (3.22 mV rms). 20 samples at
+   ff_cold (seed 3001): 0.35 to 6.26 mV (2.70 mV rms). The row of 12 mV applies at 27 C; before the bit timing was
+   lengthened the ss_cold set had one sample at 12.25 mV (see below).
 
 Calibration records on the model (``make model-records``)
    The SAR's RTL around the model with the tt parameters of this tree and 32 uV of decision noise: planted

@@ -300,14 +300,17 @@ A silent comparator would leave at most half a step, 1.49 mV at VREF; the decisi
 
 ### Runs outside CI
 
-`make mc100` draws mismatch on seeds that CI does not use: 100 samples at tt give 0.00 to 7.36 mV after
-calibration (sigma 1.45 mV) and -22.7 to +25.4 mV before it, 20 at ss_cold give 0.05 to 7.14 mV, and 20 at ff_cold
-0.31 to 4.92 mV. `make crossings` runs the startup, loop, line, trimstep, caloffset and rsthold benches at eight
-crossings of process, passives, supply and temperature that no locked corner covers, and power-ups from 1 us and
-1 ms supply ramps at the five corners. Every row holds there, with VREF at VALID at most 0.86 mV from final (ff with
-slow passives, 125 C, +15.5 steps). The supply current, a row at typical only, reaches 34.0 uA at ss with fast
-passives at 125 C. The runs and their figures are in the design notes (`doc/design_notes.rst`, section "Runs
-outside CI").
+`make mc100` draws mismatch on seeds that CI does not use: 100 samples at tt give 0.01 to 6.41 mV after
+calibration (2.47 mV rms) and -23.6 to +20.0 mV before it, 20 at ss_cold give 0.06 to 5.63 mV, and 20 at ff_cold
+0.35 to 6.26 mV. `make crossings` runs the startup, loop, line, trimstep, caloffset, rsthold and viloop benches at
+eight crossings of process, passives, supply and temperature that no locked corner covers and at the twelve process
+skews (sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V, with slow and with fast passives), and
+power-ups from 1 us and 1 ms supply ramps at the five corners. Every row holds there. At fs with slow passives,
+125 C and 1.62 V, line is 0.06 mV (0.59 mV at code 0) and the worst residual 0.34 units of 0.25 mV. Over all twenty
+crossings VREF at VALID is at most 0.88 mV from final (ff with slow passives, 125 C, +15.5 units), the phase margin
+60.6 degrees or more and the trim step flat within 1.95 %. The supply current, a row at typical only, reaches 34.3
+uA at fs with fast passives at 125 C and 1.98 V. The runs and their figures are in the design notes
+(`doc/design_notes.rst`, section "Runs outside CI").
 
 ### Resistor ratio
 
