@@ -91,7 +91,9 @@ Comparator off current
 
 Tail headroom at ss_hot
    The first pair left the tail 33 mV short of saturation at ss_hot with the inputs at 0.40 V. The pair is now W/L 80
-   a side (80 um²) with wider bias and tail units, and the tail has 56 mV of margin there.
+   a side (80 um²) with wider bias and tail units, and the tail has 56 mV of margin there. The pair is now L 2,
+   W/L 40 a side. Every row holds at ss_hot and at the hot skews in the sign-off run and ``make crossings``, but the
+   tail's margin was not measured again.
 
 A park that floats the output
    A park that cut both the pull-up and the sink, so that the output would float and take VG's level when SW_HOLD
