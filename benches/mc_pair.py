@@ -7,7 +7,7 @@ power-up reaches the search.
 """
 import sys
 
-from spicerun import ROOT, BenchError, deck, signoff_inputs, simulate, without_mismatch
+from spicerun import ROOT, deck, run_command_bench, simulate, without_mismatch
 
 BODY = ROOT / "benches" / "mc_body.sp"
 UNCAL_BODY = ROOT / "benches" / "mc_uncal.sp"
@@ -26,25 +26,16 @@ def figures(sample, nominal):
     }
 
 
-def main():
-    try:
-        header, netlist, folder = signoff_inputs()
-    except (BenchError, OSError) as error:
-        print(f"mc_pair: {error}", file=sys.stderr)
-        return 2
-    try:
-        runs = {}
-        for label, part in (("sample", header), ("nominal", without_mismatch(header))):
-            runs[label] = simulate(label, deck(BODY, part, netlist), folder, NAMES)
-            runs[label].update(simulate(f"{label}_uncal", deck(UNCAL_BODY, part, netlist), folder, UNCAL_NAMES))
-        sample, nominal = runs["sample"], runs["nominal"]
-    except (BenchError, OSError) as error:
-        print(f"mc_pair: {error}", file=sys.stderr)
-        return 1
+def measure(header, netlist, folder):
+    runs = {}
+    for label, part in (("sample", header), ("nominal", without_mismatch(header))):
+        runs[label] = simulate(label, deck(BODY, part, netlist), folder, NAMES)
+        runs[label].update(simulate(f"{label}_uncal", deck(UNCAL_BODY, part, netlist), folder, UNCAL_NAMES))
+    return figures(runs["sample"], runs["nominal"])
 
-    for name, value in figures(sample, nominal).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return run_command_bench("mc_pair", measure)
 
 
 if __name__ == "__main__":
