@@ -209,8 +209,9 @@ in LSB are units of 0.25 mV at the amplifier's input, not the trim step of 0.28 
        of residual. b - a moved by 0.8 mV over the supply range.
      - serious
      - The cause was in the DAC, not the pair: the off switch of each bit leaked a fifth of its current, through
-       a driver PMOS that leaked at 125 C with its body at VDD. The drivers are lvt W 0.42 L 1 over an lvt
-       pull-down. The pair is also L 2 now, half the gds (design notes, section "Process skews and the supply").
+       a driver PMOS that leaked at 125 C with its body at VDD. Each driver's pull-up is now two lvt devices in
+       series, which leak about a tenth, over an lvt pull-down. The pair is also L 2 now, half the gds (design
+       notes, section "Process skews and the supply").
      - The process skews sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V with both passives
        in ``make crossings``; the line bench's ``vos_uv`` and ``vos_shift_uv`` at every corner.
    * - RV-14
