@@ -351,5 +351,5 @@ make test
 `build/demo/powerup.png` (it needs matplotlib: `pip install ".[plot]"`). `make crossings`, `make mc100` and `make model-records` run the
 studies above. `make datasheet` redraws the plots and the table of characteristics of `doc/datasheet.rst` from a
 finished `make signoff`. `.ci/run` installs what CI needs and runs `make test`. On a clean clone of this tree, with shared/ beside it and an empty HOME, it
-took 1673 s (27 min 53 s) on this machine's 8 cores, of which the spec check took 1352 s and the faults check
-303 s. Its figures are the same as those of the sign-off run above, to the last digit of values.csv.
+took 1541 s (25 min 41 s) on this machine's 8 cores, of which the spec check took 1242 s and the faults check
+283 s. Its figures are the same as those of the sign-off run above, to the last digit of values.csv.
