@@ -8,9 +8,6 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
 BENCH  ?= startup
-
-comma := ,
-space := $(subst ,, )
 CORNER ?= tt
 
 .PHONY: all netlists logic benches layout ratio flow test pytest signoff sim model model-records demo crossings mc100 datasheet clean
@@ -124,6 +121,8 @@ demo: all
 # outside CI: the crossings of the ranges that no locked corner runs, and a larger mismatch set on seeds CI
 # doesn't use; the results are recorded in doc/design_notes.rst and the README
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,ff_typrc_cold,tt_highrc_cold,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_hot,ff_highrc_cold_1v62
+comma := ,
+space := $(subst ,, )
 SKEWS     := $(foreach p,sf fs,$(foreach rc,highrc lowrc,$(p)_$(rc)_cold_1v62 $(p)_$(rc)_hot_1v62 $(p)_$(rc)_hot_1v98))
 
 crossings: all

@@ -8,7 +8,6 @@ temperature: the spread of their difference over temperature, and the offset par
 import sys
 
 from spicerun import ROOT, BenchError, box_tc_ppm, deck, replace_once, run_command_bench, simulate, sweep
-from spicerun import read_sweep  # noqa: F401  (the tests read sweeps through this module)
 
 CAL_BODY = ROOT / "benches" / "caldrift_cal.sp"
 SWEEP_BODY = ROOT / "benches" / "caldrift_sweep.sp"

@@ -42,12 +42,12 @@ if v_out gt 0
     if v_out gt v_top - 5e-4
       echo "vmin_v: the fine sweep has VREF outside the band at its top point $s_top V, no figure"
     else
-    if v_out lt 0.5
-      echo "vmin_v: the fine sweep has VREF within the band down to $s_out V, unlike the coarse sweep, no figure"
-    else
-      echo "vref_at_vmin = $&vref_knee"
-      echo "vmin_v = $&vmin"
-    end
+      if v_out lt 0.5
+        echo "vmin_v: the fine sweep has VREF within the band down to $s_out V, unlike the coarse sweep, no figure"
+      else
+        echo "vref_at_vmin = $&vref_knee"
+        echo "vmin_v = $&vmin"
+      end
     end
   end
 else

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from caldrift import box_tc_ppm, drift_mv, figures, read_sweep  # noqa: E402
+from caldrift import box_tc_ppm, drift_mv, figures  # noqa: E402
+from spicerun import read_sweep  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
 TEMPS = [-40.0 + 5 * step for step in range(34)]
