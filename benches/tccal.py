@@ -24,6 +24,8 @@ def figures(code, temps, vrefs, code_free, free_temps, free_vrefs):
     result = {"tc_ppm": box_tc_ppm(temps, vrefs), "code": code, "vref_27": at(temps, vrefs, NOMINAL_C)}
     for name, temp in ERROR_TEMPS:
         result[f"err_{name}_mv"] = (at(temps, vrefs, temp) - at(temps, free_vrefs, temp)) * 1e3
+    errors = [result[f"err_{name}_mv"] for name, _ in ERROR_TEMPS]
+    result["drift_mv"] = max(errors) - min(errors)
     result.update({"tc_free_ppm": box_tc_ppm(temps, free_vrefs), "code_free": code_free,
                    "vref_free_27": at(temps, free_vrefs, NOMINAL_C)})
     return result

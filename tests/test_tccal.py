@@ -25,6 +25,7 @@ def test_tc_and_errors_of_a_tilted_sample_on_a_flat_part():
     assert result["err_m40_mv"] == pytest.approx(1.0 - 67 * 0.02, rel=1e-9)
     assert result["err_27_mv"] == pytest.approx(1.0, rel=1e-9)
     assert result["err_125_mv"] == pytest.approx(1.0 + 98 * 0.02, rel=1e-9)
+    assert result["drift_mv"] == pytest.approx(165 * 0.02, rel=1e-9)
     assert result["vref_27"] == pytest.approx(1.201) and result["vref_free_27"] == pytest.approx(1.2)
     assert (result["code"], result["code_free"]) == (9, 15)
 
@@ -38,6 +39,20 @@ def test_errors_change_sign_and_tcs_swap_when_the_parts_swap():
     assert backward["tc_ppm"] == pytest.approx(forward["tc_free_ppm"], rel=1e-9)
     assert backward["tc_free_ppm"] == pytest.approx(forward["tc_ppm"], rel=1e-9)
     assert forward["tc_ppm"] > forward["tc_free_ppm"]
+
+
+def test_drift_is_the_spread_of_the_three_errors_whichever_is_largest():
+    # a tent with its top at 25 C, so 27 C sits on its falling side: 1.98 mV there, 1.35 mV at -40 C, 1.0 mV at 125 C
+    tent = [1.2 + 2e-3 - 10e-6 * abs(temp - 25.0) for temp in TEMPS]
+    result = tccal.figures(16, TEMPS, tent, 16, TEMPS, line(1.2, 0.0))
+    assert result["err_27_mv"] == pytest.approx(1.98, rel=1e-9)
+    assert result["err_m40_mv"] == pytest.approx(1.35, rel=1e-9)
+    assert result["err_125_mv"] == pytest.approx(1.0, rel=1e-9)
+    assert result["drift_mv"] == pytest.approx(0.98, rel=1e-9)
+
+    # the same tent upside down: the error at 27 C is now the smallest, and the drift is the same
+    inverted = tccal.figures(16, TEMPS, line(1.2, 0.0), 16, TEMPS, tent)
+    assert inverted["drift_mv"] == pytest.approx(0.98, rel=1e-9)
 
 
 def test_error_at_27_c_is_interpolated_between_sweep_points():
