@@ -10,7 +10,7 @@ RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 BENCH  ?= startup
 CORNER ?= tt
 
-.PHONY: all netlists logic benches layout ratio flow test pytest signoff sim model model-records demo crossings mc100 datasheet clean
+.PHONY: all netlists logic benches layout ratio flow test pytest signoff sim model model-records demo crossings mc100 drift-sensitivity datasheet clean
 
 all: netlists logic benches layout
 
@@ -134,6 +134,10 @@ mc100: all
 	-signoff sim signoff/bandgap.toml mc --corner tt --samples 100 --seed 1001 --out build/mc100/tt
 	-signoff sim signoff/bandgap.toml mc --corner ss_cold --samples 20 --seed 2001 --out build/mc100/ss_cold
 	-signoff sim signoff/bandgap.toml mc --corner ff_cold --samples 20 --seed 3001 --out build/mc100/ff_cold
+
+# outside CI: the drift of calibrated parts by device group at tt, three ngspice runs at a time (DRIFT_JOBS)
+drift-sensitivity: all
+	signoff sim crossings/crossings.toml drift --corner tt --out build/drift
 
 # the datasheet's plots and table of characteristics from a finished `make signoff` (RUN names it in the table)
 RUN_DIR ?= build/signoff/bandgap/spec

@@ -521,3 +521,278 @@ The mismatch bench's uncalibrated figure
    The mc bench took VREF before the search as the uncalibrated value. With the filter capacitor VREF is still
    charging then, so the figure mixed in the charging. The uncalibrated VREF now comes from a DC operating point
    at code 16, for the sample and for the mismatch-free part alike.
+
+Drift of calibrated parts
+-------------------------
+
+Calibration nulls the amplifier's offset at 27 C with a step that is nearly flat over temperature, so a
+calibrated part keeps every error that calibration does not see. Twenty tccal samples at tt on a seed that the
+project does not use drift by 2.25 mV rms (design review, finding RV-22), where the drift is the largest less the
+smallest error against the mismatch-free part at -40, 27 and 125 C. The project's own seed gives up to 4.7 mV in
+the sign-off run. Holding every one of twenty
+samples within 3 mV needs a drift sigma of 0.94 mV or less.
+
+How the terms were run
+   ``make drift-sensitivity`` runs the drift bench (``benches/drift.py``, a command bench of
+   ``crossings/crossings.toml`` that CI never runs) at tt. Each term moves one device, or one group, of the
+   mismatch-free part by the kit's 1-sigma mismatch, calibrates it at 27 C with the SAR in caldrift's power-up
+   deck, and holds the code through caldrift's closed-loop sweep from -40 to 125 C in 15 C steps, as tccal does.
+   Its error is VREF less that of the mismatch-free part run the same way. The bench runs three ngspice processes
+   at a time and took 11 minutes for the 31 calibrations and sweeps below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - group
+        - devices
+        - how they are moved
+        - 1 sigma
+      * - mirror
+        - P1, P2, P3 (four W 7.5 L 18.5 units each), Psense
+        - a source in series with the device's gate
+        - 0.249 mV (Psense 0.703 mV)
+      * - resistors
+        - R1 against R2
+        - a voltage-controlled source in series with R1 that adds a share of R1's own drop
+        - 0.164 % of R2/R1
+      * - pnps
+        - Q1, Q2 (eight units), Q3
+        - a copy of the kit's pnp_05v5_W3p40L3p40 with its IS and BF draws set, one draw at a time
+        - a draw of 1 (1/√8 on each of Q2's units)
+      * - pair
+        - the pair
+        - caldrift's planted offset at the + input
+        - 0.610 mV
+      * - load
+        - ML1 against ML2
+        - a source in series with ML1's gate
+        - 2.435 mV
+      * - tail
+        - MT (two units) against MB
+        - a source in series with MT's gates
+        - 1.050 mV
+      * - DAC
+        - everything in ``cal_dac``
+        - the kit's own mismatch in ``cal_dac`` alone, seeds 11 to 16
+        - six samples
+
+   The kit's continuous models draw a MOS device's mismatch as a threshold shift only,
+   sw_mm_vth0 / sqrt(W L mult) with W and L in um (5.856 mV um for pfet_01v8, 10.89 for pfet_01v8_lvt, 5.456 for
+   nfet_01v8_lvt, and 3.356 for nfet_01v8 times a size factor of 1.022 at W 8 L 2), so a gate source is the kit's
+   whole MOS mismatch. The kit's toxe mismatch is commented out. A res_high_po unit of W 2 L 27 draws its body (2.06 % /
+   sqrt(W L)) and its head (6.3 % / sqrt(W)) apart, 0.31 % of the unit together. The scaled R1 gives both R1's own
+   temperature coefficient, and the head's zero coefficient, which is left out, would move the drift by about
+   0.04 mV. The pnp draws IS by 0.216 % and BF by 2.49 % a unit, and the kit ties XTI to the IS draw
+   (xti = 5.0 (1 + mm_is)) and ISE and VAF to the BF draw. The copy carries all of them.
+
+   The DAC has too many devices for one shift each, so it takes the kit's own draws. A .subckt line that sets
+   MC_MM_SWITCH=1 turns the kit's mismatch on for what the cell contains while the header holds 0, because
+   ngspice looks a parameter up through the calling subcircuits. We checked that on a case with a known answer
+   before using it. Sixty diode-connected nfet_01v8 of W 1 L 1 at 1 uA spread by 4.47 mV with the header's switch
+   on (the kit's formula gives 4.52 mV), and gave exactly the same sixty VGS with the switch on in their cell and
+   off in the header (scratch deck). The bench repeats the check on twelve devices before every DAC sample: the
+   twelve spread by 6.19 mV, draw the same under either header, and sit on the mismatch-free one when their cell
+   sets 0.
+
+   Not run: the mismatch of ``bg_bias`` (the amplifier's bias and the DAC's flat reference), of MP2 and the rest of
+   the second stage, the comparator, the switches, the start-up and the mirror's drain resistors. Each term is
+   one run at +1 sigma, and the sums assume that the error is linear in it. Two terms run at -1 sigma came out as
+   exact mirror images (P2: -1.624, -1.642, -1.685 mV; Q1's IS: -0.141, +0.550, +1.822 mV).
+
+Errors and drift by term
+   Errors in mV against the mismatch-free part (code 16, VREF 1.2406 V at 27 C), from ``make
+   drift-sensitivity`` on this tree. A group's sigma adds its 1-sigma terms with a Gaussian weight each (20000
+   draws), and the DAC's is the rms of its six samples.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - term
+        - code
+        - -40 C
+        - 27 C
+        - 125 C
+        - drift
+        - group sigma of drift
+      * - P1
+        - 16
+        - -0.528
+        - -0.536
+        - -0.553
+        - 0.025
+        - mirror 0.074
+      * - P2
+        - 16
+        - +1.626
+        - +1.643
+        - +1.686
+        - 0.060
+        -
+      * - P3
+        - 16
+        - -1.097
+        - -1.107
+        - -1.132
+        - 0.035
+        -
+      * - Psense
+        - 16
+        - 0.000
+        - 0.000
+        - 0.000
+        - 0.000
+        -
+      * - R1 against R2
+        - 16
+        - -0.712
+        - -0.917
+        - -1.218
+        - 0.506
+        - resistors 0.505
+      * - Q1, IS and XTI
+        - 16
+        - +0.142
+        - -0.549
+        - -1.820
+        - 1.962
+        - pnps 2.110
+      * - Q1, BF
+        - 16
+        - +0.499
+        - +0.422
+        - +0.343
+        - 0.156
+        -
+      * - Q2, IS and XTI
+        - 16
+        - -0.051
+        - +0.193
+        - +0.642
+        - 0.693
+        -
+      * - Q2, BF
+        - 16
+        - -0.189
+        - -0.158
+        - -0.126
+        - 0.063
+        -
+      * - Q3, IS and XTI
+        - 16
+        - +0.014
+        - -0.053
+        - -0.174
+        - 0.187
+        -
+      * - Q3, BF
+        - 16
+        - +0.048
+        - +0.041
+        - +0.033
+        - 0.015
+        -
+      * - pair
+        - 18
+        - -0.040
+        - -0.163
+        - -0.113
+        - 0.123
+        - pair 0.122
+      * - load
+        - 18
+        - -0.897
+        - -0.590
+        - -0.500
+        - 0.397
+        - load 0.396
+      * - tail
+        - 16
+        - -0.325
+        - -0.329
+        - -0.340
+        - 0.015
+        - tail 0.015
+      * - DAC, six samples
+        - 15 or 16
+        - -3.832 to +0.064
+        - -3.593 to +0.055
+        - -3.400 to +0.046
+        - 0.018 to 0.432
+        - DAC 0.261
+
+   The group sigmas add to 2.23 mV root-sum-square, and every 1-sigma term with its own weight, with the DAC's
+   samples beside them, gives 2.21 mV. Both sit on the 2.25 mV rms of the twenty tccal samples, so the terms that
+   were not run are small. Six samples of the kit's own mismatch in ``bg_qarray`` alone (seeds 21 to 26, printed
+   beside the rest) drift by 0.02 to 3.63 mV, 1.71 mV rms, against the 2.11 mV of the pnps' shifts.
+
+Where the drift comes from
+   The pnps alone give 2.11 of the 2.23 mV, and Q1's IS draw 1.96 mV of that. The kit draws a pnp's XTI with its
+   IS, so the same draw that lowers VBE by VT times 0.216 % also tilts it by VT times 0.011 times ln(T / 303 K),
+   and R2/R1 (9.75) carries the difference of Q1 and Q2 to VREF. That term is -0.55 mV at 27 C but -1.82 mV at
+   125 C, which is why a part's drift does not follow its error at 27 C. Q2's eight units cut its share by √8.
+   Everything but the pnps adds to 0.71 mV.
+
+   The mirror sets much of the error at 27 C (P2 1.64 mV, P3 1.11 mV and P1 0.54 mV a sigma), but each of its
+   terms moves by less than 0.06 mV over temperature. A threshold shift gives a current share of gm/ID times the
+   shift, which falls about as fast as VT grows, because the PMOS overdrive rises with the PTAT current and with
+   the falling mobility. Each share reaches VREF with a weight that grows as VT, so the product is nearly flat. The
+   mirror is held by the mismatch row at 27 C and costs the drift nothing worth cutting.
+
+   The resistor ratio is a PTAT error (0.164 % of 0.61 V) and drifts by 0.51 mV a sigma, most of it R1's, which has
+   4 units against R2's 39. The load, referred to the input through gm_load / gm_pair, drifts by 0.40 mV a sigma,
+   and the pair's flat offset by 0.12 mV.
+
+The DAC's share
+   The pair and load terms are calibrated with the real DAC, so they already carry the trim step's change over
+   temperature times their correction. The pair term shows it alone, since a threshold shift of a pair in weak
+   inversion is a flat offset: 0.12 mV of drift for 0.61 mV of correction, or 0.23 mV sigma for the amplifier
+   offset sigma of 1.15 mV. ``signoff sim signoff/bandgap.toml trimstep --corner tt`` gives a step flat within
+   0.963 %, and 11.8 x 1.15 mV x 2 x 0.963 % bounds the same share at 0.26 mV. The DAC's own mismatch adds 0.26 mV
+   (six samples). Two of those six samples also ended one step off at 27 C (code 15, -3.2 and -3.6 mV at VREF,
+   where the mismatch-free part finds 16), an error at 27 C rather than drift, which was not followed up here.
+
+What to cut
+   No cut was tried. A larger load was to be tried only if the load dominated, and it gives 0.40 of 2.23 mV. The pnps are the term to cut, and no other cut matters before them. Each pnp unit draws its
+   own mismatch, so the pnp sigma falls as the square root of the unit count when Q1, Q2 and Q3 grow together at
+   a fixed N of 8. Scaled from the table, with the other terms as they are unless named:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Q1, Q2 and Q3 units
+        - R1
+        - load
+        - drift sigma
+      * - 1, 8 and 1 (today)
+        - 4 units
+        - W 4 L 10
+        - 2.23 mV
+      * - 8, 64 and 8
+        - 4 units
+        - W 4 L 10
+        - 1.03 mV
+      * - 8, 64 and 8
+        - four strings of 4 units
+        - W 4 L 10
+        - 0.94 mV
+      * - 8, 64 and 8
+        - four strings of 4 units
+        - W 8 L 20
+        - 0.87 mV
+      * - 12, 96 and 12
+        - 4 units
+        - W 4 L 10
+        - 0.93 mV
+      * - 12, 96 and 12
+        - four strings of 4 units
+        - W 4 L 10
+        - 0.84 mV
+
+   Eight times the pnp area needs a redrawn ``bg_qarray`` (about 80 active units and a ring of dummies) and lowers
+   Q1's and Q2's current density by 8, so VBE falls by about 54 mV and R2/R1 must be set again with ``make
+   ratio``. R1 as four parallel strings of four units keeps its value with four times the area. The load at
+   W 8 L 20 keeps its W/L and so its VSG and the pair's headroom, and only then would its first-stage time
+   constant, the loop's phase margin and the trim step need checking again. We suggest the pnps at 8, 64 and 8
+   units with R1 in four strings as the next cut, which is expected to drift by 0.94 mV sigma, at the budget. The
+   larger load takes it to 0.87 mV, and 12, 96 and 12 units with R1 in four strings to 0.84 mV. These figures are
+   scaled from the runs above and were not simulated.

@@ -167,7 +167,9 @@ section "Supply dip with VALID high"). VREF holds within 0.5 % of its 1.62 V val
 
 Each mismatch sample that the SAR calibrates at 27 C and holds keeps a box TC of 20.7 to 35.2 ppm/C (22.1 for the
 mismatch-free part). Calibration nulls only the amplifier's offset, so the mirror, resistor and pnp mismatch stay:
-a calibrated part sits -5.2 to +5.5 mV from the mismatch-free part at 27 C and -8.2 to +5.1 mV at 125 C.
+a calibrated part sits -5.2 to +5.5 mV from the mismatch-free part at 27 C and -8.2 to +5.1 mV at 125 C. Most of
+the drift over temperature comes from the pnps, because the kit draws each pnp's XTI with its IS and R2/R1
+carries Q1's tilt to VREF (design notes, section "Drift of calibrated parts").
 
 Whatever is not met or not built is listed in `signoff/pending`, which CI prints first. It holds the stretch row
 `psrr` at ss_cold and ff_cold, with its best figure and the repairs that were tried (design notes, section "Supply
@@ -311,6 +313,13 @@ crossings VREF at VALID is at most 0.88 mV from final (ff with slow passives, 12
 60.6 degrees or more and the trim step flat within 1.95 %. The supply current, a row at typical only, reaches 34.3
 uA at fs with fast passives at 125 C and 1.98 V. The runs and their figures are in the design notes
 (`doc/design_notes.rst`, section "Runs outside CI").
+
+`make drift-sensitivity` moves one device group of the mismatch-free part at a time by the kit's 1-sigma
+mismatch, calibrates it at 27 C and holds the code from -40 to 125 C (the drift bench of
+`crossings/crossings.toml`, three ngspice runs at a time, 11 minutes). At tt the drift sigma is 2.11 mV from the
+pnps, 0.51 mV from R2/R1, 0.40 mV from the amplifier's load, 0.26 mV from the DAC and at most 0.12 mV from each
+other group, 2.23 mV root-sum-square against the 2.25 mV rms of twenty calibrated samples. The budget and the
+next cut are in the design notes, section "Drift of calibrated parts".
 
 ### Resistor ratio
 
