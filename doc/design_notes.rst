@@ -538,7 +538,7 @@ How the terms were run
    mismatch-free part by the kit's 1-sigma mismatch, calibrates it at 27 C with the SAR in caldrift's power-up
    deck, and holds the code through caldrift's closed-loop sweep from -40 to 125 C in 15 C steps, as tccal does.
    Its error is VREF less that of the mismatch-free part run the same way. The bench runs three ngspice processes
-   at a time and took 11 minutes for the 31 calibrations and sweeps below.
+   at a time and took 10 minutes for the 31 calibrations and sweeps below.
 
    .. list-table::
       :header-rows: 1
@@ -795,4 +795,7 @@ What to cut
    constant, the loop's phase margin and the trim step need checking again. We suggest the pnps at 8, 64 and 8
    units with R1 in four strings as the next cut, which is expected to drift by 0.94 mV sigma, at the budget. The
    larger load takes it to 0.87 mV, and 12, 96 and 12 units with R1 in four strings to 0.84 mV. These figures are
-   scaled from the runs above and were not simulated.
+   scaled from the runs above. One scaling was checked in a scratch copy of the bench with every pnp of
+   ``bg_qarray`` repeated eight times and nothing else changed. Q1's IS draw then drifts by 0.69 mV a sigma and
+   Q2's by 0.24 mV, against 0.69 and 0.25 mV scaled, and VREF at 27 C falls to 1.1854 V (55 mV lower) until R2/R1
+   is set again.

@@ -316,7 +316,7 @@ uA at fs with fast passives at 125 C and 1.98 V. The runs and their figures are 
 
 `make drift-sensitivity` moves one device group of the mismatch-free part at a time by the kit's 1-sigma
 mismatch, calibrates it at 27 C and holds the code from -40 to 125 C (the drift bench of
-`crossings/crossings.toml`, three ngspice runs at a time, 11 minutes). At tt the drift sigma is 2.11 mV from the
+`crossings/crossings.toml`, three ngspice runs at a time, 10 minutes). At tt the drift sigma is 2.11 mV from the
 pnps, 0.51 mV from R2/R1, 0.40 mV from the amplifier's load, 0.26 mV from the DAC and at most 0.12 mV from each
 other group, 2.23 mV root-sum-square against the 2.25 mV rms of twenty calibrated samples. The budget and the
 next cut are in the design notes, section "Drift of calibrated parts".
