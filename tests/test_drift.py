@@ -50,7 +50,7 @@ def test_r1_is_wrapped_with_a_source_that_follows_its_drop():
 
 
 def test_pnp_shift_replaces_the_emitters_devices_and_adds_the_copy(monkeypatch):
-    kit = Path(__file__).resolve().parent / "cases" / "drift_pnp.spice"
+    kit = Path(__file__).resolve().parent / "fixtures" / "drift_pnp.spice"
     monkeypatch.setattr(drift, "KIT_BJT", kit)
     text = drift.shift_pnp("e2", 2, draw_is=0.5)(CELLS)
     assert text.count("pnp_drift draw_is=0.5 draw_bf=0 m=1 mult=1") == 2
