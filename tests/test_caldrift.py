@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from caldrift import box_tc_ppm, drift_mv, figures  # noqa: E402
+from caldrift import box_tc_ppm, drift_mv, figures, piece  # noqa: E402
 from spicerun import read_sweep  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
@@ -37,20 +37,35 @@ def test_sweeps_on_different_temperatures_fail():
         drift_mv(TEMPS, line(1.2, 0), TEMPS[:-1] + [130.0], line(1.2, 0))
 
 
-def sweeps(bad_case, bad_slope):
-    cases = {}
-    for cal_temp in (-40, 125):
-        for offset in (-12, 0, 12):
-            slope = bad_slope if (cal_temp, offset) == bad_case else 6e-6
-            cases[(cal_temp, offset)] = (TEMPS, line(1.2, slope))
-    return cases
-
-
-@pytest.mark.parametrize("bad_case", [(-40, -12), (125, 12)])
-def test_figures_take_the_worst_case_wherever_it_is(bad_case):
-    result = figures(sweeps(bad_case, 24e-6))
+def test_figures_of_one_piece():
+    # the offset part 24 uV/C steep against a 6 uV/C free part
+    result = figures((TEMPS, line(1.2, 24e-6)), (TEMPS, line(1.2, 6e-6)))
     assert result["tc_ppm"] == pytest.approx(20.0, rel=1e-9)
     assert result["err_mv"] == pytest.approx(18e-6 * 165 * 1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("cal_temp, offset", [("-40", "12"), ("125", "-12"), ("125.0", "12.0")])
+def test_piece_from_the_environment(monkeypatch, cal_temp, offset):
+    monkeypatch.setenv("SIGNOFF_CAL_TEMP", cal_temp)
+    monkeypatch.setenv("SIGNOFF_OFFSET_LSB", offset)
+    assert piece() == (int(float(cal_temp)), int(float(offset)))
+
+
+@pytest.mark.parametrize("cal_temp, offset, message", [
+    (None, "12", "SIGNOFF_CAL_TEMP is not set"),
+    ("-40", None, "SIGNOFF_OFFSET_LSB is not set"),
+    ("27", "12", "not one of"),
+    ("-40", "0", "not one of"),
+    ("-40", "twelve", "not a number"),
+])
+def test_piece_outside_the_bench_fails(monkeypatch, cal_temp, offset, message):
+    for name, value in (("SIGNOFF_CAL_TEMP", cal_temp), ("SIGNOFF_OFFSET_LSB", offset)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    with pytest.raises(BenchError, match=message):
+        piece()
 
 
 def test_reads_a_sweep(tmp_path):

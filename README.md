@@ -138,7 +138,7 @@ in units of 0.25 mV at the amplifier's input, a little under the trim step of 0.
 | `line_codes` (line at codes 0 and 31, -40 and 125 C) | ≤ 3 mV | 0.13 to 1.43 mV | ss, -40 C, code 31 |
 | `trim_step_flatness` (trimstep, -40 to 125 C in 15 C steps) | ≤ 4 % | 0.63 to 1.49 % | ss |
 | `trim_span` (trimstep, smaller side about code 16) | ≥ 3.9 mV | 4.26 to 4.55 mV | ff_cold |
-| `caldrift_tc` (caldrift, ±12 steps, calibrated at -40 or 125 C, held) | ≤ 80 ppm/C | 24.4 to 26.3 ppm/C | ss_cold |
+| `caldrift_tc` (caldrift, ±12 steps, calibrated at -40 or 125 C, held) | ≤ 80 ppm/C | 24.4 to 26.2 ppm/C | ss_cold |
 | `caldrift_err` (caldrift, against the offset-free part) | ≤ 3 mV | 0.40 to 0.99 mV | ss_cold |
 | `viloop_pm` (viloop, the DAC's V-to-I loop broken at the OTA's feedback input) | ≥ 45° | 73.6 to 80.3° | ff_hot |
 | `tc_calibrated` (tccal, 20 samples at tt, each calibrated at 27 C and held) | ≤ 40 ppm/C | 20.7 to 35.2 ppm/C | sample 12 |
