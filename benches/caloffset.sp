@@ -17,7 +17,9 @@ xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 
 .save v(lsb_probe) v(xtop.xana.a) v(xtop.xana.b) v(vdd) v(vref) v(valid) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vsup)
 .control
-tran 20n 180u
+* The print step is also ngspice's largest time step. 250 ns takes about half the time of 20 ns, with the
+* same codes and VREF within 2 uV (design notes, section "CI time").
+tran 250n 180u
 meas tran vref_end avg v(vref) from=100u to=110u
 meas tran iavg avg i(vsup) from=170u to=180u
 meas tran vdd_end find v(vdd) at=105u

@@ -10,7 +10,9 @@ xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 
 .save v(vdd) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .control
-tran 20n 100u
+* The print step is also ngspice's largest time step. 250 ns takes about half the time of 20 ns, with the
+* same codes and VREF within 2 uV (design notes, section "CI time").
+tran 250n 100u
 meas tran cal avg v(vref) from=92u to=100u
 meas tran t0 find v(trim0) at=96u
 meas tran t1 find v(trim1) at=96u
