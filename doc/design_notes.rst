@@ -439,6 +439,217 @@ flatness within 0.004 % of the 5 C sweep at tt and ss_hot and takes 1 min 43 s f
 45 s. The tccal bench sweeps in 15 C steps too (box TC at most 0.16 ppm/C below 5 C steps over its 20 samples).
 The tc bench keeps 5 C steps, since it gives the specification's TC row.
 
+A clean clone's CI took 81.5 minutes on a slower host of the same kind (spec check 4200 s) against about 26
+minutes on this machine, and the limit is 120 minutes. On a busy host the spec check's 8 workers are never idle,
+so its wall time is the summed run time of its runs over 8, and never less than its longest single run. We
+therefore budget run time and not one host's wall clock. The summed run time with the clock-period rows of the
+shorter calibration sequence in (5 more startup and 20 more caloffset power-ups) must be no more than before on the
+same host, and no single run may take longer than 6 minutes on the slow host, which is about 2 minutes here.
+
+A run lasts from the first to the last file of its folder, by ``os.lstat``. Each folder links ``cal_sar.vvp``, and
+the link's own time is taken, not the time of the build that it points to.
+``python3 scripts/ci_time.py build/signoff/bandgap/spec`` prints the runs, the summed run time and the longest run
+of each bench, and the totals.
+
+The before columns come from a clean-clone CI of the tree before the changes below, on this machine's 8 cores
+(wall time 1929 s, spec check 1591 s, faults 314 s). The after columns are not from a CI. They come from
+``signoff sim`` runs of the changed benches on this machine, two at a time, while other jobs shared the cores.
+Unchanged benches keep their before figures, and the clock-period rows are estimated at the mean after run time of
+the startup and caloffset runs. The next clean-clone CI gives the after columns their own figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs before
+     - summed before (s)
+     - longest before (s)
+     - runs after
+     - summed after (s)
+     - longest after (s)
+   * - caldrift
+     - 5
+     - 2904
+     - 616
+     - 20
+     - 2586
+     - 168
+   * - tccal
+     - 20
+     - 2087
+     - 119
+     - 20
+     - 2087 (unchanged)
+     - 119
+   * - mc
+     - 20
+     - 1689
+     - 98
+     - 20
+     - 1218
+     - 82
+   * - caloffset
+     - 30
+     - 1610
+     - 73
+     - 30
+     - 889
+     - 42
+   * - line
+     - 30
+     - 877
+     - 49
+     - 30
+     - 877 (unchanged)
+     - 49
+   * - trimstep
+     - 5
+     - 571
+     - 126
+     - 5
+     - 571 (unchanged)
+     - 126
+   * - tc
+     - 5
+     - 430
+     - 111
+     - 5
+     - 430 (unchanged)
+     - 111
+   * - rsthold
+     - 5
+     - 422
+     - 94
+     - 5
+     - 422 (unchanged)
+     - 94
+   * - dip
+     - 10
+     - 389
+     - 46
+     - 10
+     - 389 (unchanged)
+     - 46
+   * - dropout
+     - 5
+     - 356
+     - 114
+     - 5
+     - 356 (unchanged)
+     - 114
+   * - startup
+     - 5
+     - 270
+     - 65
+     - 5
+     - 138
+     - 29
+   * - rstsearch
+     - 5
+     - 232
+     - 57
+     - 5
+     - 232 (unchanged)
+     - 57
+   * - flow
+     - 1
+     - 124
+     - 124
+     - 1
+     - 124 (unchanged)
+     - 124
+   * - model
+     - 1
+     - 118
+     - 118
+     - 1
+     - 118 (unchanged)
+     - 118
+   * - load, loop, noise, psrr, viloop, logic
+     - 26
+     - 153
+     - 10
+     - 26
+     - 153 (unchanged)
+     - 10
+   * - clock-period rows, estimated
+     - -
+     - -
+     - -
+     - 25
+     - 731
+     - 42
+   * - spec check
+     - 173
+     - 12232
+     - 616
+     - 213
+     - 11321
+     - 168
+
+With the new rows in, the estimate is 11321 s against 12232 s, and the longest run is a caldrift piece of 112 to
+168 s, against 616 s before.
+
+Four caldrift pieces with 15 C sweeps
+   The bench ran six power-ups and six 5 C sweeps in one run, about 10 minutes a corner here. Its rows now carry
+   ``at = {cal_temp = [-40, 125], offset_lsb = [-12, 12]}`` and each run reads ``SIGNOFF_CAL_TEMP`` and
+   ``SIGNOFF_OFFSET_LSB``, so the four pieces run side by side. Benches share no results, so every piece calibrates
+   and sweeps its own offset-free part at its calibration temperature. That costs two more power-ups a corner,
+   which the 15 C sweeps pay back (12 points instead of 34, each ending in gmin stepping). A piece takes two
+   power-ups and two sweeps, 112 to 168 s here. ``signoff sim signoff/bandgap.toml caldrift`` at the five corners
+   found the same six codes at every corner as the CI run before, and the rows read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - caldrift_tc, 5 C, one run
+        - caldrift_tc, 15 C, worst piece
+        - caldrift_err, 5 C
+        - caldrift_err, 15 C
+      * - tt
+        - 25.219 ppm/C
+        - 25.115 ppm/C
+        - 0.6242 mV
+        - 0.6232 mV
+      * - ss_cold, ss_hot
+        - 26.341 ppm/C
+        - 26.182 ppm/C
+        - 0.9893 mV
+        - 0.9892 mV
+      * - ff_hot
+        - 24.437 ppm/C
+        - 24.372 ppm/C
+        - 0.4273 mV
+        - 0.4249 mV
+      * - ff_cold
+        - 24.775 ppm/C
+        - 24.759 ppm/C
+        - 0.4028 mV
+        - 0.4022 mV
+
+   Every third point of the 5 C sweeps of the CI run gives exactly the 15 C figures of each piece, so the split
+   itself changes nothing and the sweep step accounts for the whole difference.
+
+A 250 ns print step in startup, caloffset and mc
+   ngspice takes the print step as its largest time step when the ``tran`` line gives none, so the 20 ns step made
+   a 180 us power-up take at least 9000 points. Scratch copies of the startup deck at tt took 45 s at 20 ns, 33 s at
+   100 ns, 22 s at 250 and at 500 ns and 25 s at 1 us, and printed the same figures. At 250 ns, ``signoff sim`` of startup and caloffset at the five
+   corners and of mc on its 20 samples gave the same codes, residuals, currents and settling times as the CI run
+   before. VREF and its averages moved by at most 2 uV, ``valid_error`` by at most 0.002 mV (0.015 to 0.014 mV at
+   ss_cold, 0.008 to 0.006 mV at ss_hot) and ``cal_valid_error`` by at most 0.001 mV (0.644 mV at ss_hot, +15.5
+   steps, as before). The mc figures were the same to the last digit that the bench prints.
+
+   The same step moved the peaks that rsthold, rstsearch and dip measure on fast edges: ``reset_hold_vref_max`` by
+   up to +0.10 mV (tt), ``reset_search_vref_min`` by up to -0.33 mV (ff_hot), ``dip_excursion`` by up to -0.87 mV
+   (ff_hot, 1.3 V) and ``dip_recovery`` by up to -0.10 us. Those three decks keep 20 ns.
+
+What was left as it was
+   tccal runs caldrift's decks, whose power-up keeps its timing, and already sweeps in 15 C steps. Its mismatch-free
+   part is half of each run and cannot be shared between samples. A longer iteration limit does not spare the gmin
+   stepping of a DC sweep: a 15 C copy of the tc deck at tt took 87 s with ``itl2=400`` against 24 s without it,
+   with every point still ending in gmin stepping.
+
 Model
 -----
 

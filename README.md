@@ -350,6 +350,28 @@ make test
 `make sim BENCH=startup CORNER=tt` runs one bench at one corner, and `make demo` plots a power-up at tt into
 `build/demo/powerup.png` (it needs matplotlib: `pip install ".[plot]"`). `make crossings`, `make mc100` and `make model-records` run the
 studies above. `make datasheet` redraws the plots and the table of characteristics of `doc/datasheet.rst` from a
-finished `make signoff`. `.ci/run` installs what CI needs and runs `make test`. On a clean clone of this tree, with shared/ beside it and an empty HOME, it
-took 1541 s (25 min 41 s) on this machine's 8 cores, of which the spec check took 1242 s and the faults check
-283 s. Its figures are the same as those of the sign-off run above, to the last digit of values.csv.
+finished `make signoff`. `.ci/run` installs what CI needs and runs `make test` on a clean clone, with shared/ beside it and an empty HOME.
+
+### CI time
+
+CI must finish within 120 minutes, and hosts of the same kind differ by about three times: a clean clone's CI took
+about 26 minutes on this machine's 8 cores and 81.5 on a slower host. On a busy host the spec check's wall time is
+its summed run time over its 8 workers, and never less than its longest run, so we budget those two and not one
+host's wall clock. After `make signoff` or a CI run,
+
+```
+python3 scripts/ci_time.py build/signoff/bandgap/spec
+```
+
+prints the runs, the summed run time and the longest run of each bench (a run lasts from the first to the last file
+of its folder). The budget is the summed run time no higher than before the clock-period rows were added, and no run
+over 6 minutes on the slow host, about 2 minutes here.
+
+| spec check, this machine | runs | summed run time | longest run |
+|---|---|---|---|
+| before: clean-clone CI of the tree before the caldrift split (wall 1929 s, spec check 1591 s) | 173 | 12232 s | 616 s (caldrift, ss_hot) |
+| after, estimated: `signoff sim` of the changed benches, two at a time, with the 25 clock-period runs added at their mean | 213 | 11321 s | 168 s (a caldrift piece) |
+
+The after row is not from a CI run, and the next clean-clone CI replaces it. The savings are caldrift's split into four
+pieces with 15 C sweeps and a 250 ns print step in the startup, caloffset and mc decks. The design notes (section
+"CI time") give the figures by bench and the runs that show the rows read the same.
