@@ -439,7 +439,7 @@ flatness within 0.004 % of the 5 C sweep at tt and ss_hot and takes 1 min 43 s f
 45 s. The tccal bench sweeps in 15 C steps too (box TC at most 0.16 ppm/C below 5 C steps over its 20 samples).
 The tc bench keeps 5 C steps, since it gives the specification's TC row.
 
-A clean clone's CI took 81.5 minutes on a slower host of the same kind (spec check 4200 s) against about 26
+A clean clone's CI took 81.5 minutes on a slower host of the same kind (spec check 4200 s) against 26 to 32
 minutes on this machine, and the limit is 120 minutes. On a busy host the spec check's 8 workers are never idle,
 so its wall time is the summed run time of its runs over 8, and never less than its longest single run. We
 therefore budget run time and not one host's wall clock. The summed run time with the clock-period rows of the
@@ -648,7 +648,8 @@ What was left as it was
    tccal runs caldrift's decks, whose power-up keeps its timing, and already sweeps in 15 C steps. Its mismatch-free
    part is half of each run and cannot be shared between samples. A longer iteration limit does not spare the gmin
    stepping of a DC sweep: a 15 C copy of the tc deck at tt took 87 s with ``itl2=400`` against 24 s without it,
-   with every point still ending in gmin stepping.
+   with every point still ending in gmin stepping. Twelve separate operating points at the same temperatures took
+   27 s and needed gmin stepping too.
 
 Model
 -----

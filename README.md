@@ -355,7 +355,7 @@ finished `make signoff`. `.ci/run` installs what CI needs and runs `make test` o
 ### CI time
 
 CI must finish within 120 minutes, and hosts of the same kind differ by about three times: a clean clone's CI took
-about 26 minutes on this machine's 8 cores and 81.5 on a slower host. On a busy host the spec check's wall time is
+26 to 32 minutes on this machine's 8 cores and 81.5 on a slower host. On a busy host the spec check's wall time is
 its summed run time over its 8 workers, and never less than its longest run, so we budget those two and not one
 host's wall clock. After `make signoff` or a CI run,
 
