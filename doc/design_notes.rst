@@ -581,13 +581,13 @@ the startup and caloffset runs. The next clean-clone CI gives the after columns 
      - 42
    * - spec check
      - 173
-     - 12232
+     - 12231
      - 616
      - 213
-     - 11321
+     - 11320
      - 168
 
-With the new rows in, the estimate is 11321 s against 12232 s, and the longest run is a caldrift piece of 112 to
+With the new rows in, the estimate is 11320 s against 12231 s, and the longest run is a caldrift piece of 112 to
 168 s, against 616 s before.
 
 Four caldrift pieces with 15 C sweeps

@@ -354,7 +354,7 @@ finished `make signoff`. `.ci/run` installs what CI needs and runs `make test` o
 
 ### CI time
 
-CI must finish within 120 minutes, and hosts of the same kind differ by about three times: a clean clone's CI took
+CI must finish within 120 minutes, and hosts of the same kind differ by about three times. A clean clone's CI took
 26 to 32 minutes on this machine's 8 cores and 81.5 on a slower host. On a busy host the spec check's wall time is
 its summed run time over its 8 workers, and never less than its longest run, so we budget those two and not one
 host's wall clock. After `make signoff` or a CI run,
@@ -369,8 +369,8 @@ over 6 minutes on the slow host, about 2 minutes here.
 
 | spec check, this machine | runs | summed run time | longest run |
 |---|---|---|---|
-| before: clean-clone CI of the tree before the caldrift split (wall 1929 s, spec check 1591 s) | 173 | 12232 s | 616 s (caldrift, ss_hot) |
-| after, estimated: `signoff sim` of the changed benches, two at a time, with the 25 clock-period runs added at their mean | 213 | 11321 s | 168 s (a caldrift piece) |
+| before: clean-clone CI of the tree before the caldrift split (wall 1929 s, spec check 1591 s) | 173 | 12231 s | 616 s (caldrift, ss_hot) |
+| after, estimated: `signoff sim` of the changed benches, two at a time, with the 25 clock-period runs added at their mean | 213 | 11320 s | 168 s (a caldrift piece) |
 
 The after row is not from a CI run, and the next clean-clone CI replaces it. The savings are caldrift's split into four
 pieces with 15 C sweeps and a 250 ns print step in the startup, caloffset and mc decks. The design notes (section
