@@ -2,10 +2,10 @@
 
 // Nulls the offset of the bandgap error amplifier at every power-up.
 // After reset the loop runs uncalibrated for 6 cycles, then SW_HOLD opens, both amplifier inputs are
-// tied together and a 5-bit binary search sets trim from the comparator (8 cycles a bit, MSB first,
+// tied together and a 5-bit binary search sets trim from the comparator (6 cycles a bit, MSB first,
 // with the first stage equalized for the first cycle of each trial).
 // The output is then parked at the replica of VG for a cycle, the loop is closed, and valid rises
-// 36 cycles later.
+// 38 cycles later.
 module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,14 +30,14 @@ module cal_sar (
     } state_t;
 
     localparam logic [4:0] TRIM_MID    = 5'd16;
-    localparam logic [5:0] STROBE      = 6'd6;
-    localparam logic [5:0] DECIDE      = 6'd7;
+    localparam logic [5:0] STROBE      = 6'd4;
+    localparam logic [5:0] DECIDE      = 6'd5;
 
-    // VG settles within 4 us of the park's release, but VREF's own node needs about 34 us after a
-    // full-scale correction to come within 1 mV (ff with slow passives, 125 C). The wait is cut to keep
-    // VALID before 100 us.
+    // VG settles within 4 us of the park's release, so the wait is short. After a full-scale correction
+    // VREF's own node needs about 33 us to come within 1 mV (ss, 125 C), which is 38 cycles of a clock
+    // 10 % fast. VALID then comes 78 cycles after the release, before 100 us on a clock 10 % slow.
     localparam logic [5:0] WAIT_LAST   = 6'd5;
-    localparam logic [5:0] RUN_LAST    = 6'd35;
+    localparam logic [5:0] RUN_LAST    = 6'd37;
 
     state_t     state;
     logic [5:0] count;
@@ -90,8 +90,8 @@ module cal_sar (
                     end
                 end
 
-                // One bit: trial code with eq, six settling cycles, one strobe cycle. The first stage's
-                // output settles with a time constant of about 2 us at ss, -40 C.
+                // One bit: trial code with eq, four settling cycles, one strobe cycle. The first stage's
+                // output settles with a time constant of 0.46 to 0.68 us over the corners.
                 SEARCH: begin
                     count <= count + 6'd1;
                     if (count == 6'd0)

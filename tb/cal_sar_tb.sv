@@ -17,10 +17,10 @@ module cal_sar_tb;
     localparam int WAIT_CYCLES  = 6;
     localparam int PARK_CYCLES  = 2;
     localparam int HOLD_CYCLES  = 2;
-    localparam int BIT_CYCLES   = 8;
+    localparam int BIT_CYCLES   = 6;
     localparam int BITS         = 5;
     localparam int CLOSE_CYCLES = 2;
-    localparam int RUN_CYCLES   = 36;
+    localparam int RUN_CYCLES   = 38;
 
     // rising edges after rst_n's release at which each phase starts
     localparam int OPEN_EDGE   = WAIT_CYCLES;
