@@ -10,16 +10,16 @@
 
 xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 
-* the search ends and the code is held from about 71 us
+* the search ends and the code is held from about 49 us (53 us on a clock 10 % slow)
 .save v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .control
-tran 20n 74u
-meas tran vdd_end find v(vdd) at=73u
-meas tran t0 find v(trim0) at=73u
-meas tran t1 find v(trim1) at=73u
-meas tran t2 find v(trim2) at=73u
-meas tran t3 find v(trim3) at=73u
-meas tran t4 find v(trim4) at=73u
+tran 20n 56u
+meas tran vdd_end find v(vdd) at=55u
+meas tran t0 find v(trim0) at=55u
+meas tran t1 find v(trim1) at=55u
+meas tran t2 find v(trim2) at=55u
+meas tran t3 find v(trim3) at=55u
+meas tran t4 find v(trim4) at=55u
 let trip = 0.5 * vdd_end
 let code = (t0 gt trip) + 2 * (t1 gt trip) + 4 * (t2 gt trip) + 8 * (t3 gt trip) + 16 * (t4 gt trip)
 echo "code = $&code"

@@ -12,8 +12,9 @@
 
 .include $ROOT/benches/include/powerup.sp
 
-* the SAR does nothing after VALID (97 us), so the clock stops at 105 us
-.param clk_cycles = 104
+* the SAR does nothing after VALID (89 us), so the clock stops 7 cycles later (96 us), before the dip at any
+* clock period from 0.9 to 1.1 us
+.param clk_cycles = 96
 vsag vdd vdd_ic pwl(0 0 {t_dip} 0 {t_dip + t_edge} {vdd - vdip} {t_dip + t_edge + t_low} {vdd - vdip}
 + {t_dip + 2 * t_edge + t_low} 0)
 xtop vdd_ic 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top

@@ -6,8 +6,8 @@
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/cal_sar.vvp"]
 .include $ROOT/benches/include/powerup.sp
 
-* the clock runs until 10 us after VALID, whatever the ramp
-.param clk_cycles = {ramp * 1e6 + 95}
+* the clock runs to 95 us after the ramp, past VALID at any ramp and any clock period from 0.9 to 1.1 us
+.param clk_cycles = {floor((ramp + 95u) / clk_period + 0.5)}
 .csparam t_end = {ramp + 100u}
 .csparam t_up = {ramp}
 .csparam v_half = {vdd / 2}
