@@ -1,7 +1,8 @@
 # cal_sar beside the bandgap's analog blocks, clocked at 1 MHz by the microcontroller
 current_design cal_sar
 
-create_clock -name clk -period 1000 [get_ports clk]
+# The calibration must hold on a clock 10 % fast, so the timing is closed at 900 ns.
+create_clock -name clk -period 900 [get_ports clk]
 set_clock_uncertainty -setup 1.0 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
@@ -22,9 +23,9 @@ set_input_delay -clock clk -max 100 [get_ports rst_n]
 set_input_delay -clock clk -min 2 [get_ports rst_n]
 
 # The controls drive the analog switches through kit buffers, and the search counts its settling in whole
-# cycles from the edge. We hold each control to the first quarter of its cycle.
+# cycles from the edge. We hold each control to the first 250 ns of its cycle.
 set analog_controls [get_ports {trim[*] hold tie cc_off park comp_en comp_clk eq}]
-set_output_delay -clock clk -max 750 $analog_controls
+set_output_delay -clock clk -max 650 $analog_controls
 set_output_delay -clock clk -min 0 $analog_controls
 
 # valid is read by the microcontroller's flops on the next edge, after 200 ns of wire and setup budget
