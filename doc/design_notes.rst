@@ -168,7 +168,8 @@ Slow VREF with the filter capacitor
    started with VREF 4 % low. For a while the wait and run phases were 24 cycles each. Once the DAC took its
    reference from ``vflat`` (below) and the search grew to 40 cycles, 16 cycles each were enough again for a
    part without offset: VALID rose at 87 us with VREF within 0.31 mV of final (row ``valid_error``). A full-scale
-   correction needs a longer run, and the phases are now 6 and 36 cycles (section "Settling at VALID").
+   correction needs a longer run, and the phases became 6 and 36 cycles (section "Settling at VALID"). The run
+   is 38 cycles today (section "A shorter sequence for a clock 10 % off").
 
 Systematic offset eating the trim range
    With MP2 at W 6 the amplifier's own offset was -0.4 to -0.9 mV (d1 sat below d2), so a planted +15.5 LSB ran
@@ -409,6 +410,144 @@ the output lower, at 0.62 to 0.73 of VDD against 0.76 to 0.91 in the first (``ou
 at least 0.54 V above the highest VG of the run (``vg_max``). There ``reset_search_vref_min`` gives 1.054 to 1.182 V and ``reset_search_residual`` 0.005
 to 0.28 LSB (``signoff sim signoff/bandgap.toml rstsearch`` at the five corners).
 
+A shorter sequence for a clock 10 % off
+---------------------------------------
+
+VALID rises a fixed number of cycles after rst_n's release, so its time follows the clock. With 86 cycles (wait
+6, hold 2, search 5 x 8, close 2, run 36) and the release at 12 us, VALID came 11 us + 86 x 1.1 us = 105.6 us
+after the start on a 1.1 us clock, against 100 us. The sequence is now 78 cycles: the same wait, hold and close,
+trials of 6 cycles and a run of 38. Each trial keeps its equalizing cycle and its strobe cycle, so d1 has four
+cycles from eq's fall to the strobe. VALID then rises at 89.0 us on a 1 us clock, 96.7 us on 1.1 us and 82.0 us
+on 0.9 us. Rows ``settle_clock_slow`` (startup at 1.1 us) and ``cal_clock_fast`` and ``cal_clock_fast_valid``
+(caloffset at 0.9 us, ±0.5 and ±15.5 units planted) hold it there. Figures below are from ``signoff sim
+signoff/bandgap.toml`` with the bench, the five corners and the ``--at`` values named.
+
+How fast d1 settles
+   We measured the first stage in the search with a scratch deck, the caloffset deck with no offset planted and
+   the clock stopped right after eq falls (``clk_cycles`` 20 for the first trial, 44 for the fifth), with d1
+   written out for 40 us. A straight line through ln|d1 - final| from 0.3 us after eq's fall, between 60 % and 5 %
+   of the remaining step, gives the time constant. The first 0.3 us are left out because the release of eq
+   kicks d1 by up to 10 mV at ff_hot. The time constant is 0.55 and 0.58 us at ss_cold (first and fifth trial),
+   0.57 us at tt, 0.66 and 0.67 us at ss_hot, 0.46 us at ff_hot and 0.67 and 0.68 us at ff_cold, and d1 stays
+   within 1 mV of its final value from 1.3 to 2.5 us after eq's fall. Four cycles on a 0.9 us clock leave 3.6 us,
+   more than five time constants. The 2 us quoted under "A missed bit at ss_cold under mismatch" is not what this
+   circuit shows.
+
+The mismatch set that once missed a bit
+   Four settling cycles once missed a bit in the ss_cold mismatch set (section "A missed bit at ss_cold under
+   mismatch"), so that set was run again with the 6-cycle trials (``signoff sim signoff/bandgap.toml mc --corner
+   ss_cold --samples 20 --seed 2001``). At 1 us it gives 0.08 to 5.69 mV from the mismatch-free part, 3.22 mV
+   rms as with 8-cycle trials, and no sample misses a bit. A scratch copy of the tree with ``clk_period`` at
+   0.9 us in the mc deck gave every sample the same code and 0.08 to 5.70 mV.
+
+The run from the close to VALID
+   The run was first kept at 36 cycles (a scratch copy of the tree with ``RUN_LAST`` at 35). On a 0.9 us clock
+   caloffset at ss_hot then read ``valid_error_mv`` 1.046 mV with +15.5 units planted and 0.431 mV with -15.5,
+   so 32.4 us from the close leaves too much of VREF's step. With 38 cycles (34.2 us) the same cases read 0.82
+   and 0.338 mV. The run is therefore 38 cycles. Settle on a 1.1 us clock is then 96.7 us.
+
+With the 78-cycle sequence caloffset gives ``valid_error_mv`` as follows (``--at vos_lsb=-15.5,-0.5,0.5,15.5``,
+once with ``--at clk_period=0.9e-6`` and once at the default period of 1 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -15.5 units
+     - -0.5
+     - +0.5
+     - +15.5 units
+   * - tt, 0.9 us
+     - 0.110 mV
+     - 0.017 mV
+     - 0.010 mV
+     - 0.162 mV
+   * - tt, 1 us
+     - 0.058 mV
+     - 0.008 mV
+     - 0.004 mV
+     - 0.084 mV
+   * - ss_cold, 0.9 us
+     - 0.229 mV
+     - 0.096 mV
+     - 0.124 mV
+     - 0.451 mV
+   * - ss_cold, 1 us
+     - 0.160 mV
+     - 0.027 mV
+     - 0.044 mV
+     - 0.232 mV
+   * - ss_hot, 0.9 us
+     - 0.338 mV
+     - 0.109 mV
+     - 0.144 mV
+     - 0.820 mV
+   * - ss_hot, 1 us
+     - 0.232 mV
+     - 0.034 mV
+     - 0.055 mV
+     - 0.474 mV
+   * - ff_hot, 0.9 us
+     - 0.025 mV
+     - 0.003 mV
+     - 0.004 mV
+     - 0.062 mV
+   * - ff_hot, 1 us
+     - 0.011 mV
+     - 0.001 mV
+     - 0.002 mV
+     - 0.029 mV
+   * - ff_cold, 0.9 us
+     - 0.268 mV
+     - 0.104 mV
+     - 0.094 mV
+     - 0.549 mV
+   * - ff_cold, 1 us
+     - 0.179 mV
+     - 0.041 mV
+     - 0.033 mV
+     - 0.306 mV
+
+Every code and residual came out as with 8-cycle trials (the sign-off run before this change), at both clock
+periods: ``residual_lsb`` 0.03 to 0.69 units with ±0.5 and ±15.5 units planted (ss_cold, -15.5) and 0.07 to 0.41
+units with ±12 (ss_cold). With ±12 units and the 0.9 us clock ``valid_error_mv`` is at most 0.628 mV (ss_hot,
++12). The startup bench gives ``t_settle_us`` 89.0 us at every corner at 1 us and 96.7 us at 1.1 us, with
+``valid_error_mv`` 0.002 to 0.045 mV and 0.001 to 0.018 mV, the same codes (15 to 17) and VREF 1.2328 to
+1.2406 V. A caloffset run takes about 55 s and a startup run about 60 s on this machine with other work beside
+them, and the new rows add 20 caloffset runs and 5 startup runs to the sign-off run.
+
+The benches take the clock period as ``clk_period`` (default 1 us) in the power-up stimulus, where the pulse's
+width and period follow it. Their reading times were checked against VALID at 82.0 to 96.7 us:
+
+* rstsearch resets at 29.2 us. The second trial's code is set at 25 us, eq falls at 26 us and the strobe comes at
+  30 us, so the reset lands in the last settling cycle with the output high (0.63 to 0.74 of VDD,
+  ``out_at_reset_share``), as 32.2 us did in the old second trial. At ss_cold VREF is still charging there
+  (0.973 V, rising at about 37 mV/us in a scratch copy of that run with VREF written out), and its lowest value
+  after the reset is its value at the reset. The reset itself pulls VREF down at no corner.
+  ``reset_search_vref_min`` gives 0.973 to 1.185 V and ``reset_search_residual`` 0.07 to 0.37 units (ss_cold).
+* rsthold keeps its reset from 100 to 120 us, which is still after VALID on a 1.1 us clock.
+  ``reset_hold_vref_max`` gives 1.247 to 1.257 V and ``reset_hold_current`` 12.6 to 27.8 uA (ff_hot), and VALID
+  rises again at 197.0 us.
+* The caldrift and tccal calibration runs read the code at 55 us and end at 56 us. The search ends at 49 us on a
+  1 us clock and at 52.7 us on a 1.1 us clock.
+* The dip bench stops the clock after 96 cycles, whose last edge comes at 96 us on a 1 us clock and 105.5 us on
+  a 1.1 us clock, after VALID and before the dip at 110 us. At tt with a dip to 1.3 V it gives the same 104.8 mV
+  and 17.1 us as the sign-off run before this change (``signoff sim signoff/bandgap.toml dip --corner tt --at
+  vdip=1.3``).
+* The ramp bench's clock runs to 95 us after the ramp at any period. At tt VALID now rises 79.0 us after the end
+  of a 1 us and of a 1 ms ramp, with 0.47 units of residual (``signoff sim crossings/crossings.toml ramp --corner
+  tt --at ramp=1u,1m``).
+* caloffset, startup and the mc bench read after 100 us, 160 us and 92 us, all after VALID on a 1 us clock. The
+  mc bench runs at 1 us only, and on a 1.1 us clock its window would open 37 us after the close.
+
+The flow now closes the SAR's timing at 900 ns with the controls held to the first 250 ns of their cycle, as
+before. ``flow/run_flow.py`` gives 0 routing violations, 246.53 ns of setup slack (slow, the output budget of
+``park``) and 0.184 ns of hold slack (fast), and the recovery of rst_n has 798.7 ns. The logic bench gives
+failures = 0 over 188 calibrations (56678 checks) and unknown_outputs = 0 over 1464 samples.
+
+The crossings, the process skews, the mismatch runs on other seeds, caldrift, tccal and the calibration records
+on the model were not run again with the 78-cycle sequence.
+
 Supply dip with VALID high
 --------------------------
 
@@ -445,7 +584,8 @@ Model
 VALID before VREF has settled after a large correction
    The model's settling term TAU (5.8 us at tt, 7.3 us at ss_cold and ff_cold, from R2 and Q3 on the 30 pF filter
    and the 2 pF load) showed that VALID, then 16 cycles after the close, came less than three time constants after
-   a step of up to 10.4 times the corrected offset. The run phase is now 36 cycles (section "Settling at VALID").
+   a step of up to 10.4 times the corrected offset. The run phase became 36 cycles (section "Settling at VALID"),
+   and 38 with the shorter trials.
 
 Parameter overrides that Icarus ignores
    Icarus compiles an instance with an override of a parameter that the module does not declare, without a
