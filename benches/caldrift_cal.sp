@@ -13,7 +13,8 @@ xtop vdd 0 vref clk rst_n valid trim0 trim1 trim2 trim3 trim4 bandgap_top
 * the search ends and the code is held from about 49 us (53 us on a clock 10 % slow)
 .save v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .control
-tran 20n 56u
+* 250 ns of print step, which is also the largest time step, as in the startup deck
+tran 250n 56u
 meas tran vdd_end find v(vdd) at=55u
 meas tran t0 find v(trim0) at=55u
 meas tran t1 find v(trim1) at=55u

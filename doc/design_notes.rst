@@ -783,9 +783,17 @@ A 250 ns print step in startup, caloffset and mc
    up to +0.10 mV (tt), ``reset_search_vref_min`` by up to -0.33 mV (ff_hot), ``dip_excursion`` by up to -0.87 mV
    (ff_hot, 1.3 V) and ``dip_recovery`` by up to -0.10 us. Those three decks keep 20 ns.
 
+The calibration power-up of caldrift and tccal
+   The 78-cycle sequence ends the search at 49 us, so the calibration deck that caldrift and tccal share now stops
+   at 56 us instead of 74 us, and it prints every 250 ns like the other power-up decks. ``signoff sim
+   signoff/bandgap.toml tccal caldrift`` (build/cal250, five cores shared with another job) found every caldrift
+   code of the CI run before at the five corners and every tccal code of its 20 samples, and the tccal figures were
+   the same to the last printed digit (the sweeps are unchanged). Its caldrift pieces took 86 to 110 s and its tccal
+   samples 99 to 140 s, with the machine fully loaded.
+
 What was left as it was
-   tccal runs caldrift's decks, whose power-up keeps its timing, and already sweeps in 15 C steps. Its mismatch-free
-   part is half of each run and cannot be shared between samples. A longer iteration limit does not spare the gmin
+   tccal already sweeps in 15 C steps. Its mismatch-free part is half of each run and cannot be shared between
+   samples. A longer iteration limit does not spare the gmin
    stepping of a DC sweep: a 15 C copy of the tc deck at tt took 87 s with ``itl2=400`` against 24 s without it,
    with every point still ending in gmin stepping. Twelve separate operating points at the same temperatures took
    27 s and needed gmin stepping too.

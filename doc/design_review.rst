@@ -1,14 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, by reading the specification and the plan and working concrete
-cases through them. A second review of the plan added cases R2-1 to R2-4. The first whole circuit was then reviewed
-by reading its netlists and running cases that the configuration did not run (RV-1 to RV-11). RV-12 came later,
-when the caloffset bench began to read VREF at VALID, and RV-13 to RV-19 from a review of the signed-off design
-at the process skews and in cases that the configuration did not run. Each row gives the failing case as found, its severity, what
-the design does about it, and the run that covers it. Rows and benches named here are those of
-``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row yet. Offsets and residuals written
-in LSB are units of 0.25 mV at the amplifier's input, not the trim step of 0.28 to 0.30 mV.
+The plan was reviewed before any circuit work, by reading the specification and the plan and working concrete cases
+through them. A second review of the plan added cases R2-1 to R2-4. The first whole circuit was then reviewed by
+reading its netlists and running cases that the configuration did not run (RV-1 to RV-11). RV-12 came later, when
+the caloffset bench began to read VREF at VALID, RV-13 to RV-19 from a review of the signed-off design at the
+process skews and in cases that the configuration did not run, and RV-20 to RV-22 from a review of the offset work
+in such cases (a clock 10 % off, a slower host, other mismatch draws held over temperature). Each row gives the
+failing case as found, its severity, what the design does about it, and the run that covers it. Rows and benches
+named here are those of ``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row
+yet. Offsets and residuals written in LSB are units of 0.25 mV at the amplifier's input, not the trim step of 0.28
+to 0.30 mV.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +258,33 @@ in LSB are units of 0.25 mV at the amplifier's input, not the trim step of 0.28 
      - minor
      - A loop bench breaks it at the OTA's feedback input with Tian's two injections in the whole closed loop.
      - Row ``viloop_pm`` (at least 45 degrees) at every corner; the viloop bench at the skews.
+   * - RV-20
+     - VALID rose 86 clock cycles after the clock started, so on a 1.1 us clock ``t_settle_us`` read 105.6 us at
+       every corner, against 100 us. A boot clock from an RC oscillator is seldom closer than a few percent.
+     - serious
+     - The sequence is 78 cycles: trials of 6 cycles (the first stage settles with 0.46 to 0.68 us, so four
+       cycles on a 0.9 us clock leave more than five time constants) and a run of 38. A run of 36 left 1.046 mV at
+       VALID on a 0.9 us clock (ss_hot, +15.5 units). The flow closes timing at 900 ns.
+     - Rows ``settle_clock_slow`` (startup at 1.1 us), ``cal_clock_fast`` and ``cal_clock_fast_valid`` (caloffset at
+       0.9 us, ±0.5 and ±15.5 units) at every corner; the logic bench's schedule checks.
+   * - RV-21
+     - A clean-clone CI took 81.5 minutes on a slower host of the same kind, against 26 to 32 minutes here. caldrift
+       ran as one serial run of about 10 minutes a corner here (28 on that host).
+     - moderate
+     - caldrift runs as four pieces side by side (calibration temperature and offset sign, each with its own
+       offset-free part) with 15 C sweeps, and the power-up decks print every 250 ns instead of 20 ns, which halves
+       their time with the same codes and figures. The run time is measured by ``scripts/ci_time.py`` and budgeted by
+       summed and longest run, not by one host's wall clock.
+     - The README's CI record: wall time, summed run time and longest run, before and after.
+   * - RV-22
+     - Twenty calibrated mismatch samples at tt on an unused seed drifted by 2.25 mV rms between -40 and 125 C, one
+       over the ``tc_calibrated`` row, and the drift did not follow the error at 27 C.
+     - serious
+     - The drift bench (``make drift-sensitivity``) moved each device group by the kit's sigma: the pnps give 2.11 of
+       2.23 mV, Q1's IS draw most of it, because the kit draws XTI with IS and R2/R1 carries Q1 against Q2 to VREF.
+       The mirror is large at 27 C but flat over temperature. The cut is more pnp units (design notes, section
+       "Drift of calibrated parts").
+     - Row ``drift_calibrated`` (20 samples at tt, at most 3 mV); ``tc_calibrated``.
 
 The plan for the later work (curvature correction and the 1.0 V output) was reviewed the same way, by reading the
 specification and the plan and working cases by hand. None of these blocks is built yet, so each case is covered by
@@ -313,3 +342,46 @@ the row that the plan gives it, listed in ``signoff/pending`` until it exists.
      - moderate
      - The load step is printed and stated; sink and tail are sized for it.
      - Printed load-step row (pending, ``buf_amp``).
+
+The plan for the drift, clock and CI work was reviewed the same way before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - PR-9
+     - A drift budget of 1.2 mV sigma for "3 mV in every one of 20 samples" is 2.5 sigma, so a new set of twenty
+       passes only about 78 % of the time, and its shares left out the DAC (11.8 x 1.15 mV x 3 % is about 0.4 mV).
+     - serious
+     - Sigma of the drift at most 0.94 mV (3.2 sigma), with the DAC's share taken from the step's measured flatness.
+     - The drift bench's budget (design notes, section "Drift of calibrated parts"); row ``drift_calibrated``.
+   * - PR-10
+     - P2's current is the PTAT current itself, so its mismatch weighs about 0.9 V, and cutting the mirror's share by
+       area needs 85 to 105 pF on VG.
+     - serious
+     - The mirror's drift is measured before any share is set, and never bought with area.
+     - The drift bench: each mirror device drifts by less than 0.06 mV a sigma, so the mirror is not cut.
+   * - PR-11
+     - A longer or degenerated pfet_01v8 load takes 0.07 to 0.14 V of VSG from a pair that has at most 0.17 V at
+       ss_cold and 1.62 V, and more load area slows the first stage that the search uses.
+     - moderate
+     - An lvt load or more load area, with the search's cycles sized on the first stage's measured time constant.
+     - The drift bench gives the load 0.40 mV of drift a sigma, so it is not the first cut; the first stage's time
+       constant (0.46 to 0.68 us) sizes the trials.
+   * - PR-12
+     - A fast-clock row planting only ±12 steps passes with a run that leaves 1.27 mV at VALID for ±15.5 steps.
+     - moderate
+     - The fast-clock rows plant ±0.5 and ±15.5 steps, both signs.
+     - Rows ``cal_clock_fast`` and ``cal_clock_fast_valid``.
+   * - PR-13
+     - On a busy host splitting a bench shortens only the longest run, and the mismatch-free part cannot be shared
+       between runs, so the plan's savings could not halve the summed run time.
+     - serious
+     - The summed run time with the new rows no higher than before on the same host, savings named by bench, and
+       the longest run at most 6 minutes in minutes.
+     - The README's CI record and the design notes, section "CI time".
