@@ -752,7 +752,7 @@ The DAC's share
    where the mismatch-free part finds 16), an error at 27 C rather than drift, which was not followed up here.
 
 What to cut
-   No cut was tried. A larger load was to be tried only if the load dominated, and it gives 0.40 of 2.23 mV. The pnps are the term to cut, and no other cut matters before them. Each pnp unit draws its
+   The cuts below were scaled from the table before any was made. A larger load was to be tried only if the load dominated, and it gives 0.40 of 2.23 mV. The pnps are the term to cut, and no other cut matters before them. Each pnp unit draws its
    own mismatch, so the pnp sigma falls as the square root of the unit count when Q1, Q2 and Q3 grow together at
    a fixed N of 8. Scaled from the table, with the other terms as they are unless named:
 
@@ -799,3 +799,69 @@ What to cut
    ``bg_qarray`` repeated eight times and nothing else changed. Q1's IS draw then drifts by 0.69 mV a sigma and
    Q2's by 0.24 mV, against 0.69 and 0.25 mV scaled, and VREF at 27 C falls to 1.1854 V (55 mV lower) until R2/R1
    is set again.
+
+The pnps at 8, 64 and 8 units
+   The first cut grew Q1, Q2 and Q3 to 8, 64 and 8 units of pnp_05v5_W3p40L3p40 with a ring of 40 dummies, each
+   unit its own instance. A unit then carries an eighth of its branch (0.375 uA at 27 C), so ``make ratio`` was
+   run on one unit at that current. It gave A = 22.45 and R2/R1 = A / ln 8 = 10.79, against 20.32 and 9.77 at 3
+   uA. The closed loop wants a little more. R1's temperature coefficient (490 ppm/K) makes the branch current fall
+   behind PTAT, which steepens VBE3 by about NF VT times 490 ppm/K (13 uV/K) and adds about 0.07 to the ratio. With
+   R2 at 43 units (10.75) the tc bench at tt gave 33.5 ppm/C with its peak at 20 C and VREF at 1.2397 V, and 44
+   units would have moved the peak to about 55 C (scaled from that sweep). R2 was therefore 43 units and a
+   parallel pair, 43.5 units or 10.875, which gave 23.3 ppm/C at tt with the peak between 35 and 50 C and VREF at
+   1.2464 V. The figures of this entry and the next two are on the schematic (``signoff sim
+   signoff/bandgap.toml BENCH --schematic``), since the layouts of the old arrays did not match the new
+   schematics. The schematics, the layout and the bench changes were committed and then taken out again,
+   because line_codes failed.
+
+Attempt 1, the pnps alone (R1 of 4 units, load W 4 L 10)
+   ``tccal`` at tt on the configuration's own seed, 20 samples: the drift (largest less smallest error against the
+   mismatch-free part at -40, 27 and 125 C) was at most 2.50 mV (sample 2) and 1.19 mV rms, and no sample was over
+   3 mV, against 4.73 mV and three samples over with the old array. The calibrated samples' box TC was 22.9 to
+   28.7 ppm/C and their error at 27 C -5.43 to +5.38 mV. ``startup`` at tt gave VREF 1.2464 V, settling in 97.0
+   us, 23.85 uA and code 16. ``loop`` gave 74.9 degrees at tt, 87.8 at ss_cold, 78.7 at ss_hot, 63.3 at ff_hot and
+   78.8 at ff_cold. ``trimstep`` gave a step of 298.2 uV at tt, flat within 0.81 % with a span of 4.48 mV (1.25 %
+   and 4.61 mV at ss). ``tc`` gave 23.3 ppm/C at tt, 27.1 at ss_cold and ss_hot, 24.7 at ff_hot and 24.6 at
+   ff_cold. ``line`` at trim 16 gave 0.27 and 1.88 mV at tt (-40 and 125 C), 0.32 and 1.59 mV at ss, 0.22 and 2.35
+   mV at ff_hot and 0.16 and 1.51 mV at ff_cold, within its 3 mV but up to five times the old array's 0.50 mV at
+   125 C.
+
+   line_codes failed at 125 C and code 31: 5.19 mV at tt, 4.35 mV at ss, 6.71 mV at ff_hot and 3.76 mV at ff_cold,
+   against 3 mV (at code 0 and at -40 C it stayed within 0.45 to 0.97 mV). The amplifier's offset moved by only 4
+   uV over the supply there, so the error is the mirror's. P1 and P2 carry drain resistors (RDa and RDb, about
+   one old R2) so that they see P3's VDS and channel-length modulation drops out of the line. At an eighth of the
+   density VBE falls by VT ln 8, and R2 grew by 4.5 units to make it up. VREF stays where it was while a and b,
+   and the drains of P1 and P2 above them, fall by about 80 mV at 125 C. At 1.62 V and code 31 P3 has only 0.33 V
+   of VDS, and VREF rose 5.2 mV from 1.62 to 1.98 V at tt where the old array's fell 1.0 mV (scratch copies of
+   the line deck).
+
+   The first runs of tc, line and trimstep also failed four rows that were not the circuit: tc read 1627 ppm/C at
+   ff_hot, line_codes up to 1844 mV, the step's flatness 61 % at tt and the span -48.8 mV at ff_hot. A scratch
+   copy of the trimstep deck at tt and code 8 kept a point at 80 C with VREF at 0.257 V and Q3's emitter at 0.252
+   V, while P3's gate sat where it did at 65 C, which no solution of the circuit allows. With 500 Newton
+   iterations a point (``.option itl2=500``) in place of ngspice's 50 the same sweep was smooth, and the points
+   that had converged moved by less than 2 nV. The figures above are from those runs. ngspice keeps such a point
+   without a warning, so the larger array needs that option in the closed-loop include.
+
+Attempts 2 and 3
+   Attempt 2 put R1 in two parallel strings of eight units (four times its area at the same value) and attempt 3
+   added the load at W 8 L 20. Neither touches the mirror's VDS, and in scratch copies of the line deck at tt and
+   code 31, 125 C they gave 5.19 and 5.17 mV against 3 mV. They were not run further. R2 at 43 units, which lowers
+   VREF by 9 mV at 125 C, gave 4.10 mV there.
+
+   RDa and RDb scaled with R2 (W 1 L 613 in place of L 550) put P1 and P2 back on P3's VDS. With attempt 1 in
+   scratch copies of the same deck this gave 1.32 mV at tt and 2.02 mV at ff_hot (code 31, 125 C), and VREF there
+   rose by 7.9 mV at 1.62 V and 1.4 mV at 1.98 V. That is the next step, and every row of attempt 1 must then be
+   run again.
+
+The drawn plan
+   ``layout/core.tcl`` drew the array ten units wide and twelve high (69.7 x 82.5 um, 5750 um² against 1640 um²),
+   with Q1's eight and Q3's eight alternating by column in the two centre rows (Q1 in columns 1, 3, 6 and 8), Q2's
+   64 in the four rows above and the four below, and e1 and e3 leaving on metal3 columns joined by a bar outside
+   the array. The resistor row grew to 53 units (132.5 x 41.0 um), with R2's pair at the centre of the string.
+   ``signoff run signoff/core_layout.toml`` on the extracted layouts passed DRC, qarray_dvbe (1.26 to 1.44 %), rarray_ratio and
+   pair_offset, but LVS failed on bg_rarray. The pair sits in the middle of R2's string in the layout and at its
+   end in the schematic, so netgen's series merge sees one more resistor, although the ratio is exact. A Q2 unit
+   lost moves qarray_dvbe by only 0.8 % at 64 units, inside the kit pnp's own 1.3 % of ideality, so the planted
+   fault got a row of its own. The same bench biased Q2 at eight times Q1's current, where every unit runs at one
+   density and VBE2 equals VBE1 whatever the ideality. That row read below 1e-7 % and caught the fault.

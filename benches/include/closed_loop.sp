@@ -12,7 +12,3 @@ vt2 trim_in2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vt3 trim_in3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vt4 trim_in4 0 {vdd * floor(code / 16)}
 cload vref 0 2p
-
-* Newton iterations a DC sweep point may take. With the pnps at 8, 64 and 8 units the default of 50 ran out at
-* some temperatures and codes, and ngspice then kept a point that is no solution (VREF at 0.26 V with P3 on).
-.option itl2=500
