@@ -840,8 +840,10 @@ Attempt 1, the pnps alone (R1 of 4 units, load W 4 L 10)
    copy of the trimstep deck at tt and code 8 kept a point at 80 C with VREF at 0.257 V and Q3's emitter at 0.252
    V, while P3's gate sat where it did at 65 C, which no solution of the circuit allows. With 500 Newton
    iterations a point (``.option itl2=500``) in place of ngspice's 50 the same sweep was smooth, and the points
-   that had converged moved by less than 2 nV. The figures above are from those runs. ngspice keeps such a point
-   without a warning, so the larger array needs that option in the closed-loop include.
+   that had converged moved by less than 2 nV. The tc, line, line_codes and trimstep figures above are from runs
+   with that option. tccal ran before it, and none of its 40 sweeps has a jump (the largest second difference
+   over 15 C steps is 0.42 mV, the bow itself). ngspice keeps such a point without a warning, so the larger array
+   needs that option in the closed-loop include.
 
 Attempts 2 and 3
    Attempt 2 put R1 in two parallel strings of eight units (four times its area at the same value) and attempt 3
@@ -859,8 +861,8 @@ The drawn plan
    with Q1's eight and Q3's eight alternating by column in the two centre rows (Q1 in columns 1, 3, 6 and 8), Q2's
    64 in the four rows above and the four below, and e1 and e3 leaving on metal3 columns joined by a bar outside
    the array. The resistor row grew to 53 units (132.5 x 41.0 um), with R2's pair at the centre of the string.
-   ``signoff run signoff/core_layout.toml`` on the extracted layouts passed DRC, qarray_dvbe (1.26 to 1.44 %), rarray_ratio and
-   pair_offset, but LVS failed on bg_rarray. The pair sits in the middle of R2's string in the layout and at its
+   ``signoff run signoff/core_layout.toml`` on the extracted layouts passed DRC, qarray_dvbe (1.26 to 1.44 %),
+   rarray_ratio and pair_offset, but LVS failed on bg_rarray. The pair sits in the middle of R2's string in the layout and at its
    end in the schematic, so netgen's series merge sees one more resistor, although the ratio is exact. A Q2 unit
    lost moves qarray_dvbe by only 0.8 % at 64 units, inside the kit pnp's own 1.3 % of ideality, so the planted
    fault got a row of its own. The same bench biased Q2 at eight times Q1's current, where every unit runs at one
