@@ -822,9 +822,8 @@ Attempt 1, the pnps alone (R1 of 4 units, load W 4 L 10)
    unit of a group moved by 1/√units of a draw) gave 0.82 mV sigma for the pnps, with Q1's IS draw at 0.76 mV and
    Q2's at 0.27 mV. That is the study's 0.69 and 0.25 mV scaled by √8, times the 11 % that R2/R1 grew. With the
    study's 0.71 mV of other terms it adds to 1.08 mV, beside the 1.19 mV rms of the twenty samples.
-   ``startup`` at tt gave VREF 1.2464 V, settling in 97.0
-   us, 23.85 uA and code 16. ``loop`` gave 74.9 degrees at tt, 87.8 at ss_cold, 78.7 at ss_hot, 63.3 at ff_hot and
-   78.8 at ff_cold. ``trimstep`` gave a step of 298.2 uV at tt, flat within 0.81 % with a span of 4.48 mV (1.25 %
+   ``startup`` at tt gave VREF 1.2464 V, settling in 97.0 us, 23.85 uA and code 16. ``loop`` gave 74.9 degrees at
+   tt, 87.8 at ss_cold, 78.7 at ss_hot, 63.3 at ff_hot and 78.8 at ff_cold. ``trimstep`` gave a step of 298.2 uV at tt, flat within 0.81 % with a span of 4.48 mV (1.25 %
    and 4.61 mV at ss). ``tc`` gave 23.3 ppm/C at tt, 27.1 at ss_cold and ss_hot, 24.7 at ff_hot and 24.6 at
    ff_cold. ``line`` at trim 16 gave 0.27 and 1.88 mV at tt (-40 and 125 C), 0.32 and 1.59 mV at ss, 0.22 and 2.35
    mV at ff_hot and 0.16 and 1.51 mV at ff_cold, within its 3 mV but up to five times the old array's 0.50 mV at
