@@ -263,5 +263,11 @@ of about 30 no longer corrects the amplifier output's own error in following VDD
 zero resistor and their combinations were tried, and each one that met 55 dB cost the phase margin or the trim
 step's flatness. The design notes (section "Supply rejection") give the figures of each attempt.
 
+A calibrated part's drift over temperature, its error against the mismatch-free part at -40, 27 and 125 C from
+largest to smallest, is held to 3 mV by a row of the project's own. It reads 0.16 to 4.73 mV over the 20 samples
+of the ``tccal`` bench, and three samples are over. Most of it is the pnps' own mismatch, since the PDK draws each
+pnp's XTI with its saturation current. Eight times the pnp units gave 2.50 mV at most on the schematic but moved
+the line at code 31 and 125 C over its 3 mV, so it is not in this design.
+
 Every other limit of the specification is met at the five corners and at the crossings that the design notes
 list, the process skews sf and fs among them.

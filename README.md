@@ -114,15 +114,15 @@ V, -40 C).
 | mismatch before calibration, printed beside (mc) | none | -12.5 to +14.9 mV | tt | printed |
 | line, 1.62 to 1.98 V at -40 and 125 C (line) | ≤ 3 mV | 0.05 to 0.50 mV | ss, -40 C | met |
 | loop phase margin, 2 pF on VREF (loop) | ≥ 50° | 62.8 to 87.1° | ff_hot | met |
-| settling from a 10 us ramp (startup) | ≤ 100 us | 97.0 us | every corner | met |
+| settling from a 10 us ramp (startup) | ≤ 100 us | 89.0 us | every corner | met |
 | supply current, clock stopped (startup) | ≤ 32 uA | 23.9 uA | tt | met |
 | PSRR at 10 kHz, stretch (psrr) | ≥ 55 dB | 51.1 to 59.3 dB | ss_cold | **unmet** at ss_cold (51.1 dB) and ff_cold (54.9 dB) |
 | model against transistors, -40 to 125 C, codes 4, 16, 28 (model) | ≤ 2 mV | 0.73 mV | tt | met |
 | SAR bench failures (logic) | 0 | 0 | | met |
 | unknown outputs after reset (logic) | 0 | 0 | | met |
 | routing violations (flow) | 0 | 0 | | met |
-| setup slack, slow library, 5 % derate (flow) | ≥ 0 ns | 246.61 ns | | met |
-| hold slack, fast library, 5 % derate (flow) | ≥ 0 ns | 0.187 ns | | met |
+| setup slack, slow library, 5 % derate (flow) | ≥ 0 ns | 246.53 ns | | met |
+| hold slack, fast library, 5 % derate (flow) | ≥ 0 ns | 0.184 ns | | met |
 
 The planted faults (`signoff run` faults check) are a DAC flat-reference resistor typed a tenth of its length
 (`trim_step_flatness`), a VREF mirror branch one unit short (`tc`, which moves the model's mirror ratio) and the SAR
@@ -137,21 +137,25 @@ in units of 0.25 mV at the amplifier's input, a little under the trim step of 0.
 |---|---|---|---|
 | `cal_offset_residual` (caloffset, -15.5, -0.5, +0.5, +15.5 units planted) | ≤ 1 × 0.25 mV | 0.03 to 0.69 × 0.25 mV | ss_cold, -15.5 |
 | `cal_offset_corners` (caloffset, ±12 units, 3 mV) | ≤ 1 × 0.25 mV | 0.07 to 0.41 × 0.25 mV | ss_cold |
-| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.002 to 0.64 mV | ss_hot, +15.5 |
+| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.002 to 0.47 mV | ss_hot, +15.5 |
+| `cal_clock_fast` (caloffset on a 0.9 us clock, same offsets) | ≤ 1 × 0.25 mV | 0.03 to 0.69 × 0.25 mV | ss_cold, -15.5 |
+| `cal_clock_fast_valid` (caloffset on a 0.9 us clock, VREF at VALID against final) | ≤ 1 mV | 0.003 to 0.82 mV | ss_hot, +15.5 |
+| `settle_clock_slow` (startup on a 1.1 us clock) | ≤ 100 us | 96.7 us | every corner |
 | `cal_close_vref` (caloffset) | 1.17 to 1.27 V | 1.2330 to 1.2403 V | |
 | `cal_close_current` (caloffset, 50 us after the clock stops) | ≥ 5 uA | 17.4 to 33.9 uA | ss_cold |
-| `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 1.054 to 1.180 V | ss_cold |
+| `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 0.973 to 1.186 V | ss_cold |
 | `reset_search_residual` (rstsearch) | ≤ 1 × 0.25 mV | 0.07 to 0.37 × 0.25 mV | ss_cold |
 | `reset_hold_vref_max` (rsthold, 20 us of held reset after VALID) | ≤ 1.30 V | 1.247 to 1.257 V | tt |
 | `reset_hold_current` (rsthold) | ≤ 32 uA | 12.6 to 27.8 uA | ff_hot |
-| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.003 to 0.039 mV | ff_cold |
+| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.002 to 0.045 mV | ff_cold |
 | `line_codes` (line at codes 0 and 31, -40 and 125 C) | ≤ 3 mV | 0.13 to 1.43 mV | ss, -40 C, code 31 |
 | `trim_step_flatness` (trimstep, -40 to 125 C in 15 C steps) | ≤ 4 % | 0.63 to 1.49 % | ss |
 | `trim_span` (trimstep, smaller side about code 16) | ≥ 3.9 mV | 4.26 to 4.55 mV | ff_cold |
-| `caldrift_tc` (caldrift, ±12 steps, calibrated at -40 or 125 C, held) | ≤ 80 ppm/C | 24.4 to 26.2 ppm/C | ss_cold |
+| `caldrift_tc` (caldrift, ±12 steps, calibrated at -40 or 125 C, held) | ≤ 80 ppm/C | 19.5 to 26.2 ppm/C | ss_hot |
 | `caldrift_err` (caldrift, against the offset-free part) | ≤ 3 mV | 0.40 to 0.99 mV | ss_cold |
 | `viloop_pm` (viloop, the DAC's V-to-I loop broken at the OTA's feedback input) | ≥ 45° | 73.6 to 80.3° | ff_hot |
 | `tc_calibrated` (tccal, 20 samples at tt, each calibrated at 27 C and held) | ≤ 40 ppm/C | 20.7 to 35.2 ppm/C | sample 12 |
+| `drift_calibrated` (tccal, largest less smallest of the three errors below) | ≤ 3 mV | 0.16 to 4.73 mV | sample 12, **unmet** (three samples over 3 mV, pending) |
 | `tc_calibrated_err_m40`, `_27`, `_125`, printed (tccal, against the mismatch-free part) | none | -5.20 to +6.02, -5.20 to +5.55, -8.21 to +5.15 mV | |
 | `dip_excursion`, printed (dip, 10 us to 1.5 V and to 1.3 V with VALID high) | none | 1.5 to 9.2 mV at 1.5 V, 55 to 234 mV at 1.3 V | ff_hot, 1.3 V |
 | `dip_recovery`, printed (dip, back within 0.5 % after the supply returns) | none | 0 to 0.3 us at 1.5 V, 6.9 to 24.1 us at 1.3 V | ss_hot, 1.3 V |
@@ -179,13 +183,18 @@ Each mismatch sample that the SAR calibrates at 27 C and holds keeps a box TC of
 mismatch-free part). Calibration nulls only the amplifier's offset, so the mirror, resistor and pnp mismatch stay:
 a calibrated part sits -5.2 to +5.5 mV from the mismatch-free part at 27 C and -8.2 to +5.1 mV at 125 C. Most of
 the drift over temperature comes from the pnps, because the kit draws each pnp's XTI with its IS and R2/R1
-carries Q1's tilt to VREF (design notes, section "Drift of calibrated parts").
+carries Q1's tilt to VREF (design notes, section "Drift of calibrated parts"). Between -40 and 125 C a calibrated
+part's error against the mismatch-free part moves by 0.16 to 4.73 mV, and three of the twenty samples move by more
+than the 3 mV of row `drift_calibrated`, which is therefore unmet. Eight times the pnp units brought every sample
+within 2.50 mV on the schematic, but broke the line at code 31 and 125 C, so that cut is not in the design yet.
 
 Whatever is not met or not built is listed in `signoff/pending`, which CI prints first. It holds the stretch row
 `psrr` at ss_cold and ff_cold, with its best figure and the repairs that were tried (design notes, section "Supply
-rejection"), and the blocks of the later work that are not built yet (`bg_curv`, `bg_tap`, `buf_amp`). A stretch
-row gates nothing and signoff prints the unbuilt blocks' keys without judging them, so the sign-off run of this tree
-ends in SIGNOFF PASS.
+rejection"), the row `drift_calibrated` with its three recorded attempts, and the blocks of the later work that
+are not built yet (`bg_curv`, `bg_tap`, `buf_amp`). A stretch row gates nothing and signoff prints the unbuilt
+blocks' keys without judging them, but `drift_calibrated` is a row that fails, so the sign-off run of this tree ends
+in SIGNOFF OPEN for `signoff/bandgap.toml` (every other row met) and in SIGNOFF PASS for
+`signoff/core_layout.toml`. The design is not signed off until that row is met.
 
 ### The drawn core
 
