@@ -12,7 +12,7 @@
 
 .include $ROOT/benches/include/powerup.sp
 
-* the SAR does nothing after VALID (89 us), so the clock stops 7 cycles later (96 us), before the dip at any
+* the SAR does nothing after VALID (91 us), so the clock stops 6 cycles later (97 us), before the dip at any
 * clock period from 0.9 to 1.1 us
 .param clk_cycles = 96
 vsag vdd vdd_ic pwl(0 0 {t_dip} 0 {t_dip + t_edge} {vdd - vdip} {t_dip + t_edge + t_low} {vdd - vdip}

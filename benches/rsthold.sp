@@ -7,7 +7,7 @@
 
 .include $ROOT/benches/include/powerup.sp
 
-* VALID rises at about 89 us; the reset is held from 100 to 120 us and the clock runs to 240 us
+* VALID rises at about 91 us; the reset is held from 100 to 120 us and the clock runs to 240 us
 .param rst_again = 100u
 .param rst_len = 20u
 .param clk_cycles = 239

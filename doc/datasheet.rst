@@ -4,7 +4,7 @@ gatecal-bandgap datasheet
 gatecal-bandgap is a 1.2 V bandgap reference for the ADC and brown-out monitor of a SKY130 microcontroller. It
 runs from 1.62 to 1.98 V and from -40 to 125 C. The part gets no tester trim, so at every power-up it measures the
 offset of its own error amplifier, nulls it with a 5-bit current DAC found by a SAR search, closes its loop and
-raises VALID 77 us after rst_n is released (on a 1 MHz clock).
+raises VALID 79 us after rst_n is released (on a 1 MHz clock).
 
 The core is the three-branch op-amp-loop bandgap. Matched PMOS sources feed Q1, Q2 (eight times Q1's area) through
 R1, and Q3 through R2, so that
@@ -146,8 +146,8 @@ Power-up
 --------
 
 The power-up below is the ``startup`` bench at tt: a 10 us supply ramp, rst_n released at 12 us and the SAR acting
-in Icarus through d_cosim. VALID rises at 89 us, 78 cycles after the release (96.7 us on a clock 10 % slow,
-82 us on one 10 % fast). The close moves VREF by about ten times the offset
+in Icarus through d_cosim. VALID rises at 91 us, 80 cycles after the release (98.9 us on a clock 10 % slow,
+83.8 us on one 10 % fast). The close moves VREF by about ten times the offset
 it corrects, and VREF's node settles with a time constant of 5.7 us at tt (7.4 us at slow, hot), so the run phase
 is long enough for a full-scale correction to come within 1 mV of final before VALID.
 
@@ -178,7 +178,7 @@ is long enough for a full-scale correction to come within 1 mV of final before V
      - the amplifier output is parked at the replica of VG for a cycle, then the loop closes with the output
        where VG already is
    * - run
-     - 38, then for good
+     - 40, then for good
      - VREF settles on its filter capacitor, then VALID rises; the comparator and divider are off and the code is
        held
 
@@ -224,7 +224,7 @@ moves as below (``dip`` bench, 1 us edges through 1 ohm, 10 us at the low level,
 Below about 1.35 V the core has no headroom, and the amplifier winds up against its rail, so VREF overshoots when
 the supply comes back. VREF stays within 0.5 % of its 1.62 V value down to 1.343 to 1.368 V (``dropout`` bench, DC
 at trim 16). A brown-out monitor fed by VREF should therefore assert rst_n when the supply falls below about 1.4 V.
-Its release runs the calibration again, and VALID rises 77 us later on a 1 MHz clock.
+Its release runs the calibration again, and VALID rises 79 us later on a 1 MHz clock.
 
 Calibration records from the model
 ----------------------------------

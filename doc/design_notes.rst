@@ -415,10 +415,11 @@ A shorter sequence for a clock 10 % off
 
 VALID rises a fixed number of cycles after rst_n's release, so its time follows the clock. With 86 cycles (wait
 6, hold 2, search 5 x 8, close 2, run 36) and the release at 12 us, VALID came 11 us + 86 x 1.1 us = 105.6 us
-after the start on a 1.1 us clock, against 100 us. The sequence is now 78 cycles: the same wait, hold and close,
-trials of 6 cycles and a run of 38. Each trial keeps its equalizing cycle and its strobe cycle, so d1 has four
-cycles from eq's fall to the strobe. VALID then rises at 89.0 us on a 1 us clock, 96.7 us on 1.1 us and 82.0 us
-on 0.9 us. Rows ``settle_clock_slow`` (startup at 1.1 us) and ``cal_clock_fast`` and ``cal_clock_fast_valid``
+after the start on a 1.1 us clock, against 100 us. The sequence is now 80 cycles: the same wait, hold and close,
+trials of 6 cycles and a run of 40. Each trial keeps its equalizing cycle and its strobe cycle, so d1 has four
+cycles from eq's fall to the strobe. VALID then rises at 91.0 us on a 1 us clock, 98.9 us on 1.1 us and 83.8 us
+on 0.9 us. The run was 38 cycles at first (78 in all), and the figures below that name the 78-cycle sequence are
+from then. Rows ``settle_clock_slow`` (startup at 1.1 us) and ``cal_clock_fast`` and ``cal_clock_fast_valid``
 (caloffset at 0.9 us, ±0.5 and ±15.5 units planted) hold it there. Figures below are from ``signoff sim
 signoff/bandgap.toml`` with the bench, the five corners and the ``--at`` values named.
 
@@ -444,9 +445,19 @@ The run from the close to VALID
    The run was first kept at 36 cycles (a scratch copy of the tree with ``RUN_LAST`` at 35). On a 0.9 us clock
    caloffset at ss_hot then read ``valid_error_mv`` 1.046 mV with +15.5 units planted and 0.431 mV with -15.5,
    so 32.4 us from the close leaves too much of VREF's step. With 38 cycles (34.2 us) the same cases read 0.82
-   and 0.338 mV. The run is therefore 38 cycles. Settle on a 1.1 us clock is then 96.7 us.
+   and 0.338 mV, and the run became 38 cycles, with settle on a 1.1 us clock at 96.7 us.
 
-With the 78-cycle sequence caloffset gives ``valid_error_mv`` as follows (``--at vos_lsb=-15.5,-0.5,0.5,15.5``,
+A run of 40 for the crossings
+   ``make crossings`` with the 38-cycle run read ``cal_clock_fast_valid`` 1.034 mV at ff with slow passives, 125
+   C and 1.98 V, +15.5 units planted on a 0.9 us clock, the only one of 32 values over 1 mV at the eight
+   crossings. Slow passives lengthen VREF's time constant there, as they did for the 36-cycle run on a 1 us clock
+   (section "Settling at VALID"). The run is now 40 cycles (36 us at 0.9 us), and ``signoff sim
+   crossings/crossings.toml caloffset --corner ff_highrc_hot,ss_hot --at vos_lsb=15.5,-15.5 --at
+   clk_period=0.9e-6`` then gave 0.819 and 0.276 mV at that crossing and 0.642 and 0.267 mV at ss_hot. VALID rises
+   80 cycles after the release, at 91 us on a 1 us clock and at 98.9 us on a 1.1 us clock, so ``settle_clock_slow``
+   keeps 1.1 us of margin. That margin is exact, since VALID is counted in cycles and VREF has settled by then.
+
+With the 78-cycle sequence (a run of 38) caloffset gave ``valid_error_mv`` as follows (``--at vos_lsb=-15.5,-0.5,0.5,15.5``,
 once with ``--at clk_period=0.9e-6`` and once at the default period of 1 us):
 
 .. list-table::
@@ -545,8 +556,8 @@ before. ``flow/run_flow.py`` gives 0 routing violations, 246.53 ns of setup slac
 ``park``) and 0.184 ns of hold slack (fast), and the recovery of rst_n has 798.7 ns. The logic bench gives
 failures = 0 over 188 calibrations (56678 checks) and unknown_outputs = 0 over 1464 samples.
 
-The crossings, the process skews, the mismatch runs on other seeds, caldrift, tccal and the calibration records
-on the model were not run again with the 78-cycle sequence.
+The crossings and the process skews were run again with the 80-cycle sequence (section "Runs outside CI"). The
+mismatch runs on other seeds and the calibration records on the model were not run again with it.
 
 Supply dip with VALID high
 --------------------------

@@ -262,11 +262,12 @@ to 0.30 mV.
      - VALID rose 86 clock cycles after the clock started, so on a 1.1 us clock ``t_settle_us`` read 105.6 us at
        every corner, against 100 us. A boot clock from an RC oscillator is seldom closer than a few percent.
      - serious
-     - The sequence is 78 cycles: trials of 6 cycles (the first stage settles with 0.46 to 0.68 us, so four
-       cycles on a 0.9 us clock leave more than five time constants) and a run of 38. A run of 36 left 1.046 mV at
-       VALID on a 0.9 us clock (ss_hot, +15.5 units). The flow closes timing at 900 ns.
+     - The sequence is 80 cycles: trials of 6 cycles (the first stage settles with 0.46 to 0.68 us, so four
+       cycles on a 0.9 us clock leave more than five time constants) and a run of 40. On a 0.9 us clock a run of
+       36 left 1.046 mV at VALID (ss_hot, +15.5 units) and a run of 38 left 1.034 mV at the crossing ff with slow
+       passives, 125 C, 1.98 V. The flow closes timing at 900 ns.
      - Rows ``settle_clock_slow`` (startup at 1.1 us), ``cal_clock_fast`` and ``cal_clock_fast_valid`` (caloffset at
-       0.9 us, ±0.5 and ±15.5 units) at every corner; the logic bench's schedule checks.
+       0.9 us, ±0.5 and ±15.5 units) at every corner and at the crossings; the logic bench's schedule checks.
    * - RV-21
      - A clean-clone CI took 81.5 minutes on a slower host of the same kind, against 26 to 32 minutes here. caldrift
        ran as one serial run of about 10 minutes a corner here (28 on that host).

@@ -4,7 +4,7 @@
 module calibration_records;
 
     localparam real PERIOD_NS   = 1000.0;
-    localparam int  VALID_EDGE  = 78;
+    localparam int  VALID_EDGE  = 80;
     localparam int  AFTER_EDGES = 4;
     localparam real SETTLE_NS   = 60000.0;
 

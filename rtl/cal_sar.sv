@@ -5,7 +5,7 @@
 // tied together and a 5-bit binary search sets trim from the comparator (6 cycles a bit, MSB first,
 // with the first stage equalized for the first cycle of each trial).
 // The output is then parked at the replica of VG for a cycle, the loop is closed, and valid rises
-// 38 cycles later.
+// 40 cycles later.
 module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -34,10 +34,11 @@ module cal_sar (
     localparam logic [5:0] DECIDE      = 6'd5;
 
     // VG settles within 4 us of the park's release, so the wait is short. After a full-scale correction
-    // VREF's own node needs about 33 us to come within 1 mV (ss, 125 C), which is 38 cycles of a clock
-    // 10 % fast. VALID then comes 78 cycles after the release, before 100 us on a clock 10 % slow.
+    // VREF's own node needs about 35 us to come within 1 mV (ff with slow passives, 125 C), which is 40
+    // cycles of a clock 10 % fast. VALID then comes 80 cycles after the release, before 100 us on a clock
+    // 10 % slow.
     localparam logic [5:0] WAIT_LAST   = 6'd5;
-    localparam logic [5:0] RUN_LAST    = 6'd37;
+    localparam logic [5:0] RUN_LAST    = 6'd39;
 
     state_t     state;
     logic [5:0] count;

@@ -20,7 +20,7 @@ module cal_sar_tb;
     localparam int BIT_CYCLES   = 6;
     localparam int BITS         = 5;
     localparam int CLOSE_CYCLES = 2;
-    localparam int RUN_CYCLES   = 38;
+    localparam int RUN_CYCLES   = 40;
 
     // rising edges after rst_n's release at which each phase starts
     localparam int OPEN_EDGE   = WAIT_CYCLES;

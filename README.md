@@ -64,7 +64,7 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | vref | output | the reference; it drives gates only. Its output resistance is 168 to 215 kOhm (100 nA of DC load moves it by 17 to 22 mV), and a 30 pF filter capacitor sits inside. Up to 2 pF of external load |
 | clk | input | 1 MHz, and calibration holds on a clock 10 % fast or slow (0.9 to 1.1 us). It must run until VALID is high and may stop after that. A clock that stops during the search leaves the comparator and divider on (about 50 uA) with the loop open |
 | rst_n | input | low parks the amplifier output at the replica of VG and restarts calibration on release. It must stay low until VDD is within 1.62 to 1.98 V (a power-on reset's release); released during the ramp, the part calibrates at the wrong supply |
-| valid | output | high 38 cycles after the loop is closed. It does not follow the supply: a dip to 1.3 V leaves it high while VREF falls and overshoots (see "Supply dips" below), so the brown-out monitor should assert rst_n, which runs calibration again |
+| valid | output | high 40 cycles after the loop is closed. It does not follow the supply: a dip to 1.3 V leaves it high while VREF falls and overshoots (see "Supply dips" below), so the brown-out monitor should assert rst_n, which runs calibration again |
 | trim[4:0] | output | the code that calibration found (16 is no correction) |
 
 ### Calibration sequence
@@ -76,10 +76,10 @@ for each size beside the device. The .sch files are the source; `make netlists` 
 | hold | 2 | SW_HOLD opens, then SW_TIE ties the + input to a, Cc goes out, the comparator and divider go on |
 | search | 30 | 6 cycles a bit, MSB first: trial code with d1 tied to d2 (eq), four cycles of settling, strobe; a high comparator keeps the bit |
 | close | 2 | park on with SW_TIE and the comparator released; a cycle later Cc, SW_HOLD and park change on one edge |
-| run | 38 | VALID rises at the end, once VREF's own node has settled; the code is held in flops |
+| run | 40 | VALID rises at the end, once VREF's own node has settled; the code is held in flops |
 
-VALID rises 78 cycles after rst_n is released. With the release at 12 us on a 1 MHz clock that is 89 us, on a clock
-10 % slow (1.1 us) 96.7 us and on one 10 % fast (0.9 us) 82 us. The wait is short because VG settles within 4 us
+VALID rises 80 cycles after rst_n is released. With the release at 12 us on a 1 MHz clock that is 91 us, on a clock
+10 % slow (1.1 us) 98.9 us and on one 10 % fast (0.9 us) 83.8 us. The wait is short because VG settles within 4 us
 of the park's release and the search does not depend on VREF, which is still charging the filter capacitor then.
 Each trial needs little time, since the first stage's output d1 settles with a time constant of 0.46 to 0.68 us
 over the corners. The run is long because the close moves VREF by about ten times the correction (34 to 43 mV for
@@ -245,17 +245,17 @@ and 31. An offset of exactly -0.5 LSB gives code 15, for example, and a 64th of 
 | check | cases |
 |---|---|
 | code | 66 offsets from -24.3 to +24.1 LSB in uneven steps, each of the 33 half-step boundaries and a 64th of a step to either side, and each sign right after a full-scale code of the other |
-| schedule | every output at every rising edge after the release, against the RTL's phase lengths: hold at edge 6, tie, Cc out and the comparator at 7, five trials of 6 cycles from edge 8 (eq on the first cycle, the strobe on the last), park at 38, the close at 40 and VALID at 78 |
+| schedule | every output at every rising edge after the release, against the RTL's phase lengths: hold at edge 6, tie, Cc out and the comparator at 7, five trials of 6 cycles from edge 8 (eq on the first cycle, the strobe on the last), park at 38, the close at 40 and VALID at 80 |
 | order | tie, comp_en and cc_off only with hold, strobes only while tied and enabled and never with eq, VALID only in closed loop (at every change of an output). A cycle of park before hold falls, park and cc_off falling with hold, tie and comp_en low a cycle before it, and trim steady from the close onward |
 | VREF | after VALID, within half a step of the model's closed-loop VREF at the code found, and of the offset-free VREF for offsets inside the range |
-| reset | rst_n asserted 300 ns after a strobe edge, an eq edge, an edge of the close and edge 75, and once with the clock stopped in the search. Every output is at its reset value 1 ps later and while rst_n is held, and a whole calibration follows |
+| reset | rst_n asserted 300 ns after a strobe edge, an eq edge, an edge of the close and edge 77, and once with the clock stopped in the search. Every output is at its reset value 1 ps later and while rst_n is held, and a whole calibration follows |
 | stopped clock | stopped for 19 to 50 us in the wait, the search, the close and before VALID. The outputs stay put, and the code and VALID come right with the edges counted across the stop |
 | unknown outputs | from time zero under reset, after each release until the first strobe, and under rst_n asserted mid-search with the clock running and stopped, with cmp at x and then z |
 
-With the 78-cycle sequence `make logic-bench` gives failures = 0 over 188 calibrations (56678 checks, five
+With the 80-cycle sequence `make logic-bench` gives failures = 0 over 188 calibrations (57414 checks, five
 calibrations cut short by rst_n) and unknown_outputs = 0 over 1464 samples of the 13 output bits. The planted fault
-`tests/faults/logic_kept_bit_inverted.patch` keeps the bit under trial on a low comparator. In a copy patched with
-it, the same bench counts 13707 failures, and the fault is caught.
+`tests/faults/logic_kept_bit_inverted.patch` keeps the bit under trial on a low comparator. The clean-clone CI's
+faults check patches a copy with it and counts the bench's failures (figure in the faults paragraph above).
 
 ### The real-number model
 
@@ -301,7 +301,7 @@ model are the tt figures, rounded, except that Vos_amp and the step's TC default
 set the code in a logic bench.
 
 TAU matters for VALID. A step of 15.5 units of 0.25 mV at the input moves VREF by 34 to 43 mV at the close, and VREF's node then
-settles with 5.7 us at tt and 7.4 us at ss_hot, so the run phase is 38 cycles (see the design notes, sections
+settles with 5.7 us at tt and 7.4 us at ss_hot, so the run phase is 40 cycles (see the design notes, sections
 "Settling at VALID" and "A shorter sequence for a clock 10 % off").
 
 ### Calibration records on the model
