@@ -840,27 +840,36 @@ Crossings (``make crossings``, ``crossings/crossings.toml``)
    The startup, loop, line, trimstep, caloffset, rsthold and viloop benches ran at eight crossings that no locked
    corner covers: ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with typical passives at -40 C and 1.98 V, tt
    with slow passives at -40 C and 1.98 V, ss with fast passives at -40 C and at 125 C (1.62 V), and ff with slow
-   passives at 125 C and 1.98 V and at -40 C and 1.62 V. Every row was met: VREF 1.2325 to 1.2386 V, line at most
-   0.64 mV (1.58 mV at code 31), phase margin 61.4 degrees or more, settling 97.0 us, residual at most 0.68 units
-   (±0.5, ±12 and ±15.5 steps), VREF at VALID within 0.88 mV of final with offsets planted and within 0.10 mV
-   without, VREF at most 1.2615 V through the held reset, trim step flat within 1.83 % with a span of 4.26 mV or
-   more, and 73.6 degrees or more on the V-to-I loop. The supply current row, which applies at typical only, read
-   34.0 uA at ss with fast passives at 125 C (17.2 to 34.0 uA over the crossings).
+   passives at 125 C and 1.98 V and at -40 C and 1.62 V. The 80-cycle sequence changed only the benches with the
+   SAR acting, so startup, caloffset and rsthold were run on it (``signoff sim crossings/crossings.toml startup
+   caloffset rsthold`` at the eight crossings) and loop, line, trimstep and viloop come from ``make crossings`` on
+   the 78-cycle sequence, with the same circuit. Every row was met: VREF 1.2325 to 1.2386 V, line at most 0.64 mV
+   (1.58 mV at code 31), phase margin 61.4 degrees or more, settling 91.0 us (98.9 us on a 1.1 us clock),
+   residual at most 0.68 units (±0.5, ±12 and ±15.5 steps, on 1 us and on 0.9 us clocks), VREF at VALID within
+   0.48 mV of final with offsets planted on a 1 us clock, 0.82 mV on a 0.9 us clock (ff with slow passives, 125
+   C, +15.5 units) and within 0.08 mV without offsets, VREF at most 1.2613 V through the held reset, trim step flat
+   within 1.83 % with a span of 4.26 mV or more, and 73.6 degrees or more on the V-to-I loop. The supply current
+   row, which applies at typical only, read 34.0 uA at ss with fast passives at 125 C (17.2 to 34.0 uA over the
+   crossings). On the 78-cycle sequence (a run of 38) VREF at VALID read 1.034 mV there on a 0.9 us clock, which
+   is why the run is 40 cycles (section "A shorter sequence for a clock 10 % off").
 
 Process skews (``make crossings``, the same benches)
    sf and fs at -40 C and 1.62 V, at 125 C and 1.62 V and at 125 C and 1.98 V, each with slow and with fast
-   passives. Every row was met: VREF 1.2306 to 1.2378 V, line at most 0.57 mV (1.51 mV at code 31), 0.06 mV at fs
-   with slow passives, 125 C, 1.62 V, phase margin 60.6 degrees or more, settling 97.0 us, residual at most 0.69
-   units, VREF at VALID within 0.84 mV of final, VREF at most 1.2624 V through the held reset, trim step flat within
-   1.95 % with a span of 4.31 mV or more, and 75.9 degrees or more on the V-to-I loop. The V-to-I loop's DC gain
-   falls to 35.5 dB at fs, 125 C (62.5 dB at tt), because its OTA's mirror load is squeezed by a forcing gate near
-   VDD; x then sits 2.3 mV above vflat, 0.2 % of the unit current. The supply current read up to 34.3 uA at fs with
-   fast passives, 125 C, 1.98 V (17.1 to 34.3 uA over the skews).
+   passives, on the 80-cycle sequence (``signoff sim crossings/crossings.toml startup line trimstep caloffset
+   rsthold viloop`` at the twelve skews; loop from ``make crossings`` on the 78-cycle sequence, the same circuit).
+   Every row was met: VREF 1.2306 to 1.2378 V, line at most 0.57 mV (1.51 mV at code 31), 0.06 mV at fs with slow
+   passives, 125 C, 1.98 V, phase margin 60.6 degrees or more, settling 91.0 us (98.9 us on a 1.1 us clock),
+   residual at most 0.69 units on 1 us and 0.9 us clocks, VREF at VALID within 0.47 mV of final on a 1 us clock and
+   0.79 mV on a 0.9 us clock, VREF at most 1.2625 V through the held reset, trim step flat within 1.95 % with a span
+   of 4.31 mV or more, and 75.9 degrees or more on the V-to-I loop. The V-to-I loop's DC gain falls to 35.5 dB at
+   fs, 125 C (62.5 dB at tt), because its OTA's mirror load is squeezed by a forcing gate near VDD; x then sits
+   2.3 mV above vflat, 0.2 % of the unit current. The supply current read up to 34.3 uA at fs with fast passives,
+   125 C, 1.98 V (17.1 to 34.3 uA over the skews).
 
 Supply ramps (``make crossings``, ramp bench)
-   Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners: VALID 87 us after the
-   ramp's end, VREF 1.2328 to 1.2406 V, the same codes and residuals as the 10 us ramp (at most 0.47 units), and
-   VREF at most 1.2573 V after the ramp. An earlier 1 ms run at ff_hot reported VALID during the ramp: its ratio
+   Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners, on the 80-cycle sequence
+   (``signoff sim crossings/crossings.toml ramp --at ramp=1u,1m``): VALID 81 us after the ramp's end, VREF 1.2328
+   to 1.2406 V, residuals of at most 0.47 units, and VREF at most 1.2573 V after the ramp. An earlier 1 ms run at ff_hot reported VALID during the ramp: its ratio
    measure (VALID over VDD) tripped while VDD was a few millivolts and leakage held VALID at a share of it. The
    bench now measures VALID against half the final supply.
 
