@@ -858,7 +858,7 @@ Process skews (``make crossings``, the same benches)
    passives, on the 80-cycle sequence (``signoff sim crossings/crossings.toml startup line trimstep caloffset
    rsthold viloop`` at the twelve skews; loop from ``make crossings`` on the 78-cycle sequence, the same circuit).
    Every row was met: VREF 1.2306 to 1.2378 V, line at most 0.57 mV (1.51 mV at code 31), 0.06 mV at fs with slow
-   passives, 125 C, 1.98 V, phase margin 60.6 degrees or more, settling 91.0 us (98.9 us on a 1.1 us clock),
+   passives, 125 C, 1.62 V, phase margin 60.6 degrees or more, settling 91.0 us (98.9 us on a 1.1 us clock),
    residual at most 0.69 units on 1 us and 0.9 us clocks, VREF at VALID within 0.47 mV of final on a 1 us clock and
    0.79 mV on a 0.9 us clock, VREF at most 1.2625 V through the held reset, trim step flat within 1.95 % with a span
    of 4.31 mV or more, and 75.9 degrees or more on the V-to-I loop. The V-to-I loop's DC gain falls to 35.5 dB at

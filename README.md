@@ -322,16 +322,18 @@ A silent comparator would leave at most half a step, 1.49 mV at VREF; the decisi
 
 ### Runs outside CI
 
-`make mc100` draws mismatch on seeds that CI does not use: 100 samples at tt give 0.01 to 6.41 mV after
-calibration (2.47 mV rms) and -23.6 to +20.0 mV before it, 20 at ss_cold give 0.06 to 5.63 mV, and 20 at ff_cold
-0.35 to 6.26 mV. `make crossings` runs the startup, loop, line, trimstep, caloffset, rsthold and viloop benches at
-eight crossings of process, passives, supply and temperature that no locked corner covers and at the twelve process
-skews (sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V, with slow and with fast passives), and
-power-ups from 1 us and 1 ms supply ramps at the five corners. Every row holds there. At fs with slow passives,
-125 C and 1.62 V, line is 0.06 mV (0.59 mV at code 0) and the worst residual 0.34 units of 0.25 mV. Over all twenty
-crossings VREF at VALID is at most 0.88 mV from final (ff with slow passives, 125 C, +15.5 units), the phase margin
-60.6 degrees or more and the trim step flat within 1.95 %. The supply current, a row at typical only, reaches 34.3
-uA at fs with fast passives at 125 C and 1.98 V. The runs and their figures are in the design notes
+`make mc100` draws mismatch on seeds that CI does not use. Before the shorter sequence, 100 samples at tt gave 0.01
+to 6.41 mV after calibration (2.47 mV rms) and -23.6 to +20.0 mV before it, 20 at ss_cold 0.06 to 5.63 mV, and 20 at
+ff_cold 0.35 to 6.26 mV. With trials of 6 cycles the ss_cold set gave 0.08 to 5.69 mV, and the tt and ff_cold sets
+were not run again. `make crossings` runs the startup, loop, line, trimstep, caloffset, rsthold and viloop benches
+at eight crossings of process, passives, supply and temperature that no locked corner covers and at the twelve
+process skews (sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V, with slow and with fast passives),
+and power-ups from 1 us and 1 ms supply ramps at the five corners. On the 80-cycle sequence every row holds there.
+At fs with slow passives, 125 C and 1.62 V, line is 0.06 mV (0.59 mV at code 0), and the worst residual over all
+twenty crossings is 0.69 units of 0.25 mV on 1 us and on 0.9 us clocks. VREF at VALID is at most 0.48 mV from final
+on a 1 us clock and 0.82 mV on a 0.9 us clock (ff with slow passives, 125 C, +15.5 units), the phase margin 60.6
+degrees or more and the trim step flat within 1.95 %. The supply current, a row at typical only, reaches 34.3 uA at
+fs with fast passives at 125 C and 1.98 V. The runs and their figures are in the design notes
 (`doc/design_notes.rst`, section "Runs outside CI").
 
 `make drift-sensitivity` moves one device group of the mismatch-free part at a time by the kit's 1-sigma
