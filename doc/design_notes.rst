@@ -602,10 +602,11 @@ the link's own time is taken, not the time of the build that it points to.
 of each bench, and the totals.
 
 The before columns come from a clean-clone CI of the tree before the changes below, on this machine's 8 cores
-(wall time 1929 s, spec check 1591 s, faults 314 s). The after columns are not from a CI. They come from
-``signoff sim`` runs of the changed benches on this machine, two at a time, while other jobs shared the cores.
-Unchanged benches keep their before figures, and the clock-period rows are estimated at the mean after run time of
-the startup and caloffset runs. The next clean-clone CI gives the after columns their own figures.
+(wall time 1929 s, spec check 1591 s, faults 314 s). The after columns come from the clean-clone CI of the tree
+with every change below, the 80-cycle sequence, the 25 clock-period runs and the drift row in (wall time 1809 s,
+spec check 1458 s, faults 326 s).
+No other simulation ran beside either. The flow and trimstep were not changed, and their longest runs moved by
+run-to-run spread only (flow 124 and 155 s, trimstep 126 and 150 s).
 
 .. list-table::
    :header-rows: 1
@@ -622,123 +623,105 @@ the startup and caloffset runs. The next clean-clone CI gives the after columns 
      - 2904
      - 616
      - 20
-     - 2586
-     - 168
+     - 2048
+     - 118
    * - tccal
      - 20
      - 2087
      - 119
      - 20
-     - 2087 (unchanged)
-     - 119
+     - 2027
+     - 123
    * - mc
      - 20
      - 1689
      - 98
      - 20
-     - 1218
-     - 82
+     - 1114
+     - 64
    * - caloffset
      - 30
      - 1610
      - 73
-     - 30
-     - 889
-     - 42
+     - 50
+     - 1676
+     - 49
    * - line
      - 30
      - 877
      - 49
      - 30
-     - 877 (unchanged)
-     - 49
+     - 871
+     - 41
    * - trimstep
      - 5
      - 571
      - 126
      - 5
-     - 571 (unchanged)
-     - 126
+     - 646
+     - 150
    * - tc
      - 5
      - 430
      - 111
      - 5
-     - 430 (unchanged)
-     - 111
+     - 397
+     - 91
    * - rsthold
      - 5
      - 422
      - 94
      - 5
-     - 422 (unchanged)
-     - 94
+     - 456
+     - 111
    * - dip
      - 10
      - 389
      - 46
      - 10
-     - 389 (unchanged)
-     - 46
+     - 446
+     - 54
    * - dropout
      - 5
      - 356
      - 114
      - 5
-     - 356 (unchanged)
+     - 359
      - 114
    * - startup
      - 5
      - 270
      - 65
-     - 5
-     - 138
-     - 29
+     - 10
+     - 330
+     - 39
    * - rstsearch
      - 5
      - 232
      - 57
      - 5
-     - 232 (unchanged)
-     - 57
-   * - flow
-     - 1
+     - 308
+     - 70
+   * - flow, model, load, viloop, loop, noise, psrr, logic
+     - 28
+     - 395
      - 124
-     - 124
-     - 1
-     - 124 (unchanged)
-     - 124
-   * - model
-     - 1
-     - 118
-     - 118
-     - 1
-     - 118 (unchanged)
-     - 118
-   * - load, loop, noise, psrr, viloop, logic
-     - 26
-     - 153
-     - 10
-     - 26
-     - 153 (unchanged)
-     - 10
-   * - clock-period rows, estimated
-     - -
-     - -
-     - -
-     - 25
-     - 731
-     - 42
+     - 28
+     - 426
+     - 155
    * - spec check
      - 173
      - 12231
      - 616
      - 213
-     - 11320
-     - 168
+     - 11104
+     - 155
 
-With the new rows in, the estimate is 11320 s against 12231 s, and the longest run is a caldrift piece of 112 to
-168 s, against 616 s before.
+With the new rows in, the summed run time is 11104 s against 12231 s, and the longest run is 155 s against
+616 s. The longest runs are now the flow and trimstep's tt run, at 2.65 times (the slow host's summed run time
+against this machine's) about 6.6 to 6.8 minutes on the slow host, over the 6-minute aim. Splitting trimstep by code
+would need its flatness and span taken across runs, which benches cannot share, and the flow is one OpenROAD run.
+Neither was tried.
 
 Four caldrift pieces with 15 C sweeps
    The bench ran six power-ups and six 5 C sweeps in one run, about 10 minutes a corner here. Its rows now carry

@@ -110,24 +110,24 @@ V, -40 C).
 | VREF at every corner (startup) | 1.17 to 1.27 V | 1.2328 to 1.2406 V | ff_cold | met |
 | box TC, -40 to 125 C, trim 16 (tc) | ≤ 80 ppm/C | 21.8 to 23.0 ppm/C | ff_cold | met |
 | TC at typical, stretch (tc) | ≤ 40 ppm/C | 22.1 ppm/C | tt | met |
-| mismatch, 20 seeds, after calibration (mc) | ≤ 12 mV | 0.64 to 5.52 mV | tt sample 11 | met |
+| mismatch, 20 seeds, after calibration (mc) | ≤ 12 mV | 0.63 to 5.54 mV | tt sample 11 | met |
 | mismatch before calibration, printed beside (mc) | none | -12.5 to +14.9 mV | tt | printed |
 | line, 1.62 to 1.98 V at -40 and 125 C (line) | ≤ 3 mV | 0.05 to 0.50 mV | ss, -40 C | met |
 | loop phase margin, 2 pF on VREF (loop) | ≥ 50° | 62.8 to 87.1° | ff_hot | met |
-| settling from a 10 us ramp (startup) | ≤ 100 us | 89.0 us | every corner | met |
+| settling from a 10 us ramp (startup) | ≤ 100 us | 91.0 us | every corner | met |
 | supply current, clock stopped (startup) | ≤ 32 uA | 23.9 uA | tt | met |
 | PSRR at 10 kHz, stretch (psrr) | ≥ 55 dB | 51.1 to 59.3 dB | ss_cold | **unmet** at ss_cold (51.1 dB) and ff_cold (54.9 dB) |
 | model against transistors, -40 to 125 C, codes 4, 16, 28 (model) | ≤ 2 mV | 0.73 mV | tt | met |
 | SAR bench failures (logic) | 0 | 0 | | met |
 | unknown outputs after reset (logic) | 0 | 0 | | met |
 | routing violations (flow) | 0 | 0 | | met |
-| setup slack, slow library, 5 % derate (flow) | ≥ 0 ns | 246.53 ns | | met |
-| hold slack, fast library, 5 % derate (flow) | ≥ 0 ns | 0.184 ns | | met |
+| setup slack, slow library, 5 % derate (flow) | ≥ 0 ns | 246.56 ns | | met |
+| hold slack, fast library, 5 % derate (flow) | ≥ 0 ns | 0.183 ns | | met |
 
 The planted faults (`signoff run` faults check) are a DAC flat-reference resistor typed a tenth of its length
 (`trim_step_flatness`), a VREF mirror branch one unit short (`tc`, which moves the model's mirror ratio) and the SAR
 keeping its bit on the wrong comparator sense (`logic_bench`). The sign-off run of this
-tree caught all three: `trim_step_flatness` read 16.4 to 17.6 %, `tc` 410 to 419 ppm/C and `logic_bench` 14829
+tree caught all three: `trim_step_flatness` read 16.4 to 17.6 %, `tc` 410 to 419 ppm/C and `logic_bench` 14075
 failures.
 
 Rows of our own, for the design review's findings (every corner unless stated). Planted offsets and residuals are
@@ -137,17 +137,17 @@ in units of 0.25 mV at the amplifier's input, a little under the trim step of 0.
 |---|---|---|---|
 | `cal_offset_residual` (caloffset, -15.5, -0.5, +0.5, +15.5 units planted) | ≤ 1 × 0.25 mV | 0.03 to 0.69 × 0.25 mV | ss_cold, -15.5 |
 | `cal_offset_corners` (caloffset, ±12 units, 3 mV) | ≤ 1 × 0.25 mV | 0.07 to 0.41 × 0.25 mV | ss_cold |
-| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.002 to 0.47 mV | ss_hot, +15.5 |
+| `cal_valid_error` (caloffset, VREF at VALID against final, same offsets as `cal_offset_residual`) | ≤ 1 mV | 0.001 to 0.36 mV | ss_hot, +15.5 |
 | `cal_clock_fast` (caloffset on a 0.9 us clock, same offsets) | ≤ 1 × 0.25 mV | 0.03 to 0.69 × 0.25 mV | ss_cold, -15.5 |
-| `cal_clock_fast_valid` (caloffset on a 0.9 us clock, VREF at VALID against final) | ≤ 1 mV | 0.003 to 0.82 mV | ss_hot, +15.5 |
-| `settle_clock_slow` (startup on a 1.1 us clock) | ≤ 100 us | 96.7 us | every corner |
+| `cal_clock_fast_valid` (caloffset on a 0.9 us clock, VREF at VALID against final) | ≤ 1 mV | 0.002 to 0.64 mV | ss_hot, +15.5 |
+| `settle_clock_slow` (startup on a 1.1 us clock) | ≤ 100 us | 98.9 us | every corner |
 | `cal_close_vref` (caloffset) | 1.17 to 1.27 V | 1.2330 to 1.2403 V | |
 | `cal_close_current` (caloffset, 50 us after the clock stops) | ≥ 5 uA | 17.4 to 33.9 uA | ss_cold |
 | `reset_search_vref_min` (rstsearch) | ≥ 0.8 V | 0.973 to 1.186 V | ss_cold |
 | `reset_search_residual` (rstsearch) | ≤ 1 × 0.25 mV | 0.07 to 0.37 × 0.25 mV | ss_cold |
 | `reset_hold_vref_max` (rsthold, 20 us of held reset after VALID) | ≤ 1.30 V | 1.247 to 1.257 V | tt |
 | `reset_hold_current` (rsthold) | ≤ 32 uA | 12.6 to 27.8 uA | ff_hot |
-| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.002 to 0.045 mV | ff_cold |
+| `valid_error` (startup, VREF at VALID against final) | ≤ 1 mV | 0.001 to 0.034 mV | ff_cold |
 | `line_codes` (line at codes 0 and 31, -40 and 125 C) | ≤ 3 mV | 0.13 to 1.43 mV | ss, -40 C, code 31 |
 | `trim_step_flatness` (trimstep, -40 to 125 C in 15 C steps) | ≤ 4 % | 0.63 to 1.49 % | ss |
 | `trim_span` (trimstep, smaller side about code 16) | ≥ 3.9 mV | 4.26 to 4.55 mV | ff_cold |
@@ -401,8 +401,12 @@ over 6 minutes on the slow host, about 2 minutes here.
 | spec check, this machine | runs | summed run time | longest run |
 |---|---|---|---|
 | before: clean-clone CI of the tree before the caldrift split (wall 1929 s, spec check 1591 s) | 173 | 12231 s | 616 s (caldrift, ss_hot) |
-| after, estimated: `signoff sim` of the changed benches, two at a time, with the 25 clock-period runs added at their mean | 213 | 11320 s | 168 s (a caldrift piece) |
+| after: clean-clone CI of this tree, with the 25 clock-period runs and the drift row (wall 1809 s, spec check 1458 s, faults 326 s) | 213 | 11104 s | 155 s (flow) |
 
-The after row is not from a CI run, and the next clean-clone CI replaces it. The savings are caldrift's split into four
-pieces with 15 C sweeps and a 250 ns print step in the startup, caloffset and mc decks. The design notes (section
-"CI time") give the figures by bench and the runs that show the rows read the same.
+No other simulation ran beside either CI run. The savings are caldrift's split into four pieces with 15 C sweeps, a
+250 ns print step in the startup, caloffset and mc decks and in the calibration deck of caldrift and tccal, and
+the shorter calibration sequence. The design notes (section "CI time") give the figures by bench and the runs that
+show the rows read the same. After the split the longest runs are the flow (155 s) and trimstep at tt (150 s),
+where the CI before gave them 124 and 126 s. The slow host's summed run time was 2.65 times this machine's, so
+those two runs would take about 6.6 to 6.8 minutes there, over the 6-minute aim. Neither was split, and that
+stays open.
