@@ -860,7 +860,9 @@ Mismatch on other seeds (``make mc100``)
    100 samples at tt (seed 1001): after calibration 0.01 to 6.41 mV from the mismatch-free part (2.47 mV rms),
    before it -23.6 to +20.0 mV. 20 samples at ss_cold (seed 2001): 0.06 to 5.63 mV (3.22 mV rms). 20 samples at
    ff_cold (seed 3001): 0.35 to 6.26 mV (2.70 mV rms). The row of 12 mV applies at 27 C; before the bit timing was
-   lengthened the ss_cold set had one sample at 12.25 mV (see below).
+   lengthened the ss_cold set had one sample at 12.25 mV (see below). These figures are from before the shorter
+   sequence. With trials of 6 cycles the ss_cold set gave 0.08 to 5.69 mV (section "A shorter sequence for a clock
+   10 % off"), and the tt and ff_cold sets were not run again.
 
 Calibration records on the model (``make model-records``)
    The SAR's RTL around the model with the tt parameters of this tree and 32 uV of decision noise: planted
