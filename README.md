@@ -409,4 +409,6 @@ the shorter calibration sequence. The design notes (section "CI time") give the 
 show the rows read the same. After the split the longest runs are the flow (155 s) and trimstep at tt (150 s),
 where the CI before gave them 124 and 126 s. The slow host's summed run time was 2.65 times this machine's, so
 those two runs would take about 6.6 to 6.8 minutes there, over the 6-minute aim. Neither was split, and that
-stays open.
+stays open. A second clean-clone CI, of the next commit (docs and the datasheet script only), took 1491 s
+(spec check 1159 s, summed run time 8787 s, longest run 118 s, trimstep at tt) with a values.csv identical to the
+first, so run times on this machine spread by about a fifth from run to run.
