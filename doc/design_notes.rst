@@ -1177,7 +1177,7 @@ The pnps at 8, 64 and 8 units
    1.2464 V. The figures of this entry and the next two are on the schematic (``signoff sim
    signoff/bandgap.toml BENCH --schematic``), since the layouts of the old arrays did not match the new
    schematics. The schematics, the layout and the bench changes were committed and then taken out again,
-   because line_codes failed.
+   because line_codes failed. Attempt 4 below brought them back.
 
 Attempt 1, the pnps alone (R1 of 4 units, load W 4 L 10)
    ``tccal`` at tt on the configuration's own seed, 20 samples: the drift (largest less smallest error against the
@@ -1235,3 +1235,68 @@ The drawn plan
    lost moves qarray_dvbe by only 0.8 % at 64 units, inside the kit pnp's own 1.3 % of ideality, so the planted
    fault got a row of its own. The same bench biased Q2 at eight times Q1's current, where every unit runs at one
    density and VBE2 equals VBE1 whatever the ideality. That row read below 1e-7 % and caught the fault.
+
+   For attempt 4 the schematic of ``bg_rarray`` puts the pair between R2_21 and R2_22, where the layout has it,
+   and LVS passes: ``signoff run signoff/core_layout.toml`` ends in SIGNOFF PASS with DRC, LVS, the block rows and
+   the planted Q2 fault, caught by qarray_density.
+
+Attempt 4, the drain resistors scaled with R2
+   Attempt 1 came back (Q1, Q2 and Q3 at 8, 64 and 8 units, R2 at 43.5 units, the arrays drawn) with RDa and RDb
+   at W 1 L 613, 550 x 43.5 / 39, so that P1 and P2 see P3's VDS again. Figures from ``signoff sim
+   signoff/bandgap.toml BENCH --corner C`` on this tree, with the two arrays extracted:
+
+   - line_codes (code 0 and 31, -40 and 125 C): at most 1.513 mV at tt, 1.569 at ss_cold and ss_hot, 2.022 at
+     ff_hot and 1.428 at ff_cold, against 3 mV; line 0.348 to 0.532 mV at the five corners.
+   - tccal at tt on the configuration's own seed: TCCAL_OWN.
+   - tccal at tt on seed 5001, which the configuration does not use: TCCAL_OTHER.
+   - startup at tt: VREF 1.2474 V, settled in 91.0 us (98.9 us on a 1.1 us clock), 23.85 uA, code 16. loop at tt:
+     73.9 degrees. tc at tt: 23.1 ppm/C. trimstep at tt: a step of 298.2 uV flat within
+     0.81 %, span 4.48 mV.
+
+   The sign-off run and the crossings of this tree are in the README and under Runs outside CI.
+
+VREF at VALID on a fast clock, at ff with slow passives and hot
+   The crossings of attempt 4 (``make crossings``) missed one row: cal_clock_fast_valid read 1.418 mV at
+   ff_highrc_hot on the 0.9 us clock with +15.5 steps planted, against 1 mV. The same case read 0.819 mV before
+   R2 grew from 39 to 43.5 units, and 0.09 mV at ff_hot. In that run VREF was 1.243405 V at VALID (83.8 us),
+   1.244697 V from 100 to 110 us and 1.244823 V from 170 to 180 us, which one time constant of about 9 us fits:
+   that of VREF's own node (R2 and Q3 against P3's output resistance, on the 30 pF filter), which R2 at 43.5
+   units makes about 11.5 % slower. The run of 40 cycles from the close to VALID is four of those there.
+
+   Neither lever is free. A filter of W 114 L 114 (27 pF, 10 % less) gave noise_wideband 200.1 uV at ff_hot
+   against its 200 uV (``signoff sim signoff/bandgap.toml noise --corner ff_hot`` on a scratch copy; 191.7 uV
+   with 30 pF), since the noise bandwidth and the settling are the same pole. A longer run moves VALID on a 1.1
+   us clock past the 100 us of settle_clock_slow, which reads 98.9 us. The miss is listed in
+   ``signoff/pending``; it was not tried further here. Options are a VREF node with less resistance at the
+   same ratio (R1 and R2 of shorter units, at more current) or trials of five cycles with a run of 45.
+
+Operating points that ngspice keeps wrongly
+   The first line run of attempt 4 read 437.8 mV at code 0 and 125 C, and the first tccal run 492.5 mV of drift
+   for one sample (sample 18), both from one point at VREF 0.75 V while P3 still drove its full current into R2's
+   string, which carried less than half of it. Neither is a solution of the circuit. Scratch copies of the decks
+   showed why:
+
+   - In the HSPICE mode that signoff's ngspice start-up file sets, every point of a DC sweep needed gmin stepping
+     at least (the log shows it at each point), even at steps of 0.5 mV. The same sweep without that mode
+     converged by Newton from point to point. A copy of the loop with ideal diodes in place of the kit's pnps
+     converged in that mode too, and any pnp model, even one with only IS and BF, did not.
+   - Where gmin stepping and source stepping also failed, ngspice's last resort is an operating point found by a
+     transient, by default 10 us long with the supplies on. This loop and its 30 pF filter have not settled in 10
+     us, and ngspice kept the state it reached. The tccal sample's log shows exactly that sequence at 125 C.
+
+   Two changes in the benches follow, and no circuit changed for them:
+
+   - The closed-loop include sets that transient to 500 us (``optran 1 1 1 100n 500u 0``). The tccal sample's
+     sweep then reads 1.2432973 V at 125 C after 200 us and 1.2432968 V after 1 ms, against 1.2433129 V when
+     the same point is reached by a sweep from 110 C alone: the 16 uV between them is inside ngspice's tolerance.
+   - The line bench steps the supply in a transient (ten levels of 40 mV, each held 60 us, after 60 us at the
+     corner's supply where the amplifier's offset is read) in place of a DC sweep. VREF still moves by up to 80 uV
+     between 20 and 60 us after a step; at 60 us the levels agree with the converged points of the DC sweep
+     within 10 uV at code 0 and 125 C.
+
+   A temperature cannot be stepped inside a transient, so tc, trimstep and the calibration sweeps stay DC sweeps.
+   A point kept wrongly is not always a jump of hundreds of mV. The first trimstep run at tt, before the longer
+   transient, passed its span row at 3.935 mV: one point of the sweeps at code 0 or 16 had gone through the 10 us
+   transient and was 0.8 mV off. With 500 us the same run reads 4.745 mV on that side and 4.481 mV on the other, and the
+   step and its flatness did not move. Each of the two runs had exactly one such point in its log.
+

@@ -36,9 +36,9 @@ nulled when hot.
 
 | block | file | contents |
 |---|---|---|
-| `bg_qarray` | `xschem/bg_qarray.sch`, `layout/core.tcl` | pnp_05v5_W3p40L3p40: Q1, Q3 at the centre, Q2's eight units around them, a ring of 20 dummies; drawn |
-| `bg_rarray` | `xschem/bg_rarray.sch`, `layout/core.tcl` | res_high_po units W 2 L 27: R1 of 4 units spread through R2's 39, 2 dummies at each end; drawn |
-| `bg_mirror` | `xschem/bg_mirror.sch` | P1, P2, P3 of 4 x pfet W 7.5 L 18.5 each; drain resistors on P1 and P2; Psense, an eighth of a branch |
+| `bg_qarray` | `xschem/bg_qarray.sch`, `layout/core.tcl` | pnp_05v5_W3p40L3p40: Q1 and Q3 of eight units each alternating in the two centre rows, Q2's 64 units above and below them, a ring of 40 dummies (10 x 12 units); drawn |
+| `bg_rarray` | `xschem/bg_rarray.sch`, `layout/core.tcl` | res_high_po units W 2 L 27: R1 of 4 units spread through R2's 43 and a parallel pair at the centre (43.5 units), 2 dummies at each end; drawn |
+| `bg_mirror` | `xschem/bg_mirror.sch` | P1, P2, P3 of 4 x pfet W 7.5 L 18.5 each; drain resistors on P1 and P2 (W 1 L 613, about one R2); Psense, an eighth of a branch |
 | `bg_filter` | `xschem/bg_filter.sch` | a 30 pF MIM capacitor on VREF |
 | `bg_startup` | `xschem/bg_startup.sch` | pulls VG down while the sensed core current is below 4 to 15 % of its running value (by corner), with hysteresis |
 | `bg_bias` | `xschem/bg_bias.sch` | cascoded delta-VGS cell (n·VT·ln 8 across Rp), the park replica `vpark` (four mirror units as diodes), the flat reference `vflat` (VBE plus the cell's PTAT current across Rfl) |
@@ -200,14 +200,16 @@ in SIGNOFF OPEN for `signoff/bandgap.toml` (every other row met) and in SIGNOFF 
 
 `layout/core.tcl` draws the three matched leaves in Magic; `make layout` writes build/layout/CELL.gds.
 `signoff run signoff/core_layout.toml` checks them alone: zero DRC errors (KLayout and Magic), an LVS match, and one
-row on each block, with a planted layout fault that the pnp row catches.
+row on each block (two on the pnp array), with a planted layout fault, one of Q2's units drawn as a dummy, that
+`qarray_density` catches.
 
 ![The drawn core: bg_rarray, bg_qarray and amp_pair](doc/core_layout.png)
 
 | row (bench) | limit | result |
 |---|---|---|
-| `qarray_dvbe` (Q2's eight against Q1 at equal PTAT currents, against VT ln 8) | ≤ 3 % | 1.16 to 1.69 % over the corners |
-| `rarray_ratio` (R2/R1 against 39/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
+| `qarray_dvbe` (Q2's 64 units against Q1's eight at equal PTAT currents, against VT ln 8) | ≤ 3 % | 1.26 to 1.44 % over the corners |
+| `qarray_density` (Q2 at eight times Q1's current, every unit at one density: Q2's area against eight times Q1's) | ≤ 0.5 % | below 1e-7 % |
+| `rarray_ratio` (R2/R1 against 43.5/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
 | `pair_offset` (20 mismatch samples at tt, the pair at L 2) | ≤ 3 mV | 0.08 to 1.38 mV |
 
 ### Physical flow
@@ -345,9 +347,12 @@ next cut are in the design notes, section "Drift of calibrated parts".
 
 ### Resistor ratio
 
-`make ratio` simulates one pnp_05v5_W3p40L3p40 from -40 to 125 C at its PTAT branch current (3 uA at 27 C) and
-feeds the VBE sweep to the ratio calculator (`src/bgratio`). It gives A = 20.32 (the VBE slope over the VT slope at
-42.5 C) and R2/R1 = A / ln 8 = 9.77. The array is built as 39 units over 4, 9.75.
+`make ratio` simulates one pnp_05v5_W3p40L3p40 from -40 to 125 C at a unit's PTAT current (an eighth of the 3 uA
+branch at 27 C, since Q1 and Q3 are eight units each) and feeds the VBE sweep to the ratio calculator
+(`src/bgratio`). It gives A = 22.45 (the VBE slope over the VT slope at 42.5 C) and R2/R1 = A / ln 8 = 10.79. R1's
+own temperature coefficient makes the branch current fall behind PTAT, and the closed loop centres its box TC at
+about 10.87, so the array is built as 43.5 units over 4, 10.875 (design notes, section "The pnps at 8, 64 and 8
+units").
 
 The calculator also works the other way round:
 
