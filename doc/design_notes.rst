@@ -1247,8 +1247,11 @@ Attempt 4, the drain resistors scaled with R2
 
    - line_codes (code 0 and 31, -40 and 125 C): at most 1.513 mV at tt, 1.569 at ss_cold and ss_hot, 2.022 at
      ff_hot and 1.428 at ff_cold, against 3 mV; line 0.348 to 0.532 mV at the five corners.
-   - tccal at tt on the configuration's own seed: TCCAL_OWN.
-   - tccal at tt on seed 5001, which the configuration does not use: TCCAL_OTHER.
+   - tccal at tt on the configuration's own seed, 20 samples: drift 0.15 to 2.03 mV (sigma 0.58 mV), box TC of the
+     calibrated samples 20.6 to 28.1 ppm/C, error at 27 C -5.52 to +5.93 mV. One sample first read 492.5 mV, a
+     point that was no solution (next entry); the figures are from the run again with the longer transient.
+   - tccal at tt on seed 5001, which the configuration does not use, 20 samples: drift 0.19 to 1.87 mV (sigma
+     0.56 mV), box TC 21.4 to 27.3 ppm/C, error at 27 C -8.20 to +4.64 mV.
    - startup at tt: VREF 1.2474 V, settled in 91.0 us (98.9 us on a 1.1 us clock), 23.85 uA, code 16. loop at tt:
      73.9 degrees. tc at tt: 23.1 ppm/C. trimstep at tt: a step of 298.2 uV flat within
      0.81 %, span 4.48 mV.
@@ -1284,8 +1287,13 @@ Operating points that ngspice keeps wrongly
      transient, by default 10 us long with the supplies on. This loop and its 30 pF filter have not settled in 10
      us, and ngspice kept the state it reached. The tccal sample's log shows exactly that sequence at 125 C.
 
-   Two changes in the benches follow, and no circuit changed for them:
+   Three changes in the benches follow, and no circuit changed for them:
 
+   - The closed-loop include sets the junctions' shunt conductance to 1e-14 S in place of ngspice's 1e-12 S. The
+     model bench's transistor sweep at code 4 had fallen through to the transient at 95 C and kept a point 38 mV
+     off, and the points after it followed (model_agreement 38.3 mV at tt). At 1e-14 S the sweep from 80 to 125 C
+     needed no transient and agreed within 2 uV with the same points reached from 125 C down, and the model bench
+     read 0.70 mV with no transient in any of its three sweeps. 1e-14 S across a junction at 0.7 V is 7 fA.
    - The closed-loop include sets that transient to 500 us (``optran 1 1 1 100n 500u 0``). The tccal sample's
      sweep then reads 1.2432973 V at 125 C after 200 us and 1.2432968 V after 1 ms, against 1.2433129 V when
      the same point is reached by a sweep from 110 C alone: the 16 uV between them is inside ngspice's tolerance.
