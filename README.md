@@ -83,8 +83,10 @@ VALID rises 80 cycles after rst_n is released. With the release at 12 us on a 1 
 of the park's release and the search does not depend on VREF, which is still charging the filter capacitor then.
 Each trial needs little time, since the first stage's output d1 settles with a time constant of 0.46 to 0.68 us
 over the corners. The run is long because the close moves VREF by about ten times the correction (34 to 43 mV for
-15.5 steps at tt and ss_hot), and VREF's node settles with a time constant of 5.7 us at tt and 7.4 us at ss_hot
-(design notes, sections "Settling at VALID" and "A shorter sequence for a clock 10 % off").
+15.5 steps at tt and ss_hot before R2 grew to 43.5 units), and VREF's node settles with a time constant of 6.4 us at
+tt (model bench) and about 9 us at ff with slow passives and 125 C, where 40 cycles of a 0.9 us clock are too few
+(design notes, sections "Settling at VALID", "A shorter sequence for a clock 10 % off" and "Drift of calibrated
+parts").
 
 These rows hold the sequence to its clock:
 
@@ -96,7 +98,11 @@ These rows hold the sequence to its clock:
 
 ## Results
 
-The figures below come from `signoff run signoff/bandgap.toml` on this tree, the run that `.ci/run` makes, with
+The figures below come from `signoff run signoff/bandgap.toml`, the run that `.ci/run` makes, on the 80-cycle tree
+before the drift cut (pnps at 1, 8 and 1 units), except the rows of `tccal`, `line_codes` and `trim_span`, which are
+from the clean-clone CI of the drift cut. That CI's figures for every row, at the five corners, are in the table of
+characteristics (`doc/characteristics.rst`) once `make datasheet` has been run on its values.csv; the tables here
+were not redone from it row by row. The run was made with
 the three drawn core leaves (`bg_qarray`, `bg_rarray`, `amp_pair`) simulated from their extracted layouts (Magic,
 capacitance only) and every other block from its schematic. The nets between blocks, which no layout draws yet,
 keep their estimated wire loads in `bandgap_analog`. Signoff reports the figures as "on the schematic" because not
@@ -325,24 +331,29 @@ A silent comparator would leave at most half a step, 1.49 mV at VREF; the decisi
 
 `make mc100` draws mismatch on seeds that CI does not use. Before the shorter sequence, 100 samples at tt gave 0.01
 to 6.41 mV after calibration (2.47 mV rms) and -23.6 to +20.0 mV before it, 20 at ss_cold 0.06 to 5.63 mV, and 20 at
-ff_cold 0.35 to 6.26 mV. With trials of 6 cycles the ss_cold set gave 0.08 to 5.69 mV, and the tt and ff_cold sets
-were not run again. `make crossings` runs the startup, loop, line, trimstep, caloffset, rsthold and viloop benches
-at eight crossings of process, passives, supply and temperature that no locked corner covers and at the twelve
-process skews (sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V, with slow and with fast passives),
-and power-ups from 1 us and 1 ms supply ramps at the five corners. On the 80-cycle sequence every row holds there.
-At fs with slow passives, 125 C and 1.62 V, line is 0.06 mV (0.59 mV at code 0), and the worst residual over all
-twenty crossings is 0.69 units of 0.25 mV on 1 us and on 0.9 us clocks. VREF at VALID is at most 0.48 mV from final
-on a 1 us clock and 0.82 mV on a 0.9 us clock (ff with slow passives, 125 C, +15.5 units), the phase margin 60.6
-degrees or more and the trim step flat within 1.95 %. The supply current, a row at typical only, reaches 34.3 uA at
-fs with fast passives at 125 C and 1.98 V. The runs and their figures are in the design notes
-(`doc/design_notes.rst`, section "Runs outside CI").
+ff_cold 0.35 to 6.26 mV. With trials of 6 cycles the ss_cold set gave 0.08 to 5.69 mV; none of these sets was run
+on the drift cut. The calibrated drift on seed 5001 (tccal, 20 samples at tt) is 0.19 to 1.87 mV, beside 0.15 to
+2.03 mV on the configuration's seed. `make crossings` runs the startup, loop, line, trimstep, caloffset, rsthold
+and viloop benches at eight crossings of process, passives, supply and temperature that no locked corner covers
+and at the twelve process skews (sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V, with slow and
+with fast passives), and power-ups from 1 us and 1 ms supply ramps at the five corners. On the drift cut one row
+misses there: on a 0.9 us clock VREF at VALID is 1.418 mV from final at ff with slow passives, 125 C, and 1.151
+to 1.327 mV at the four skews with slow passives at 125 C, against 1 mV. VREF's node settles more slowly since R2
+grew, and the fixes that were weighed cost the noise row or the settling row; the miss is in `signoff/pending`.
+Every other row read there holds: line at most 0.674 mV (2.022 mV at code 31), phase margin 60.4 degrees or more,
+residual at most 0.81 units, VREF at VALID at most 0.868 mV from final on a 1 us clock. trimstep at the crossings
+still keeps points that are no solution at ff with typical passives, -40 C (a span of -31.9 mV), which is also in
+`signoff/pending`. The skews' run was stopped
+before its end and the ramps were not run again on the drift cut; the design notes (`doc/design_notes.rst`, section
+"Runs outside CI") say which runs finished.
 
 `make drift-sensitivity` moves one device group of the mismatch-free part at a time by the kit's 1-sigma
 mismatch, calibrates it at 27 C and holds the code from -40 to 125 C (the drift bench of
-`crossings/crossings.toml`, three ngspice runs at a time, 10 minutes). At tt the drift sigma is 2.11 mV from the
-pnps, 0.51 mV from R2/R1, 0.40 mV from the amplifier's load, 0.26 mV from the DAC and at most 0.12 mV from each
-other group, 2.23 mV root-sum-square against the 2.25 mV rms of twenty calibrated samples. The budget and the
-next cut are in the design notes, section "Drift of calibrated parts".
+`crossings/crossings.toml`, three ngspice runs at a time, 10 minutes). With one unit a pnp, at tt the drift sigma
+was 2.11 mV from the pnps, 0.51 mV from R2/R1, 0.40 mV from the amplifier's load, 0.26 mV from the DAC and at most
+0.12 mV from each other group, 2.23 mV root-sum-square against the 2.25 mV rms of twenty calibrated samples. With
+the pnps at 8, 64 and 8 units its pnp terms gave 0.82 mV; the whole bench was not run again on the drift cut. The
+budget and the cut are in the design notes, section "Drift of calibrated parts".
 
 ### Resistor ratio
 
