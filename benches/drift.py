@@ -39,19 +39,11 @@ SIGMA_TAIL = AVT_NFET * 1.022 / math.sqrt(8 * 2) * math.sqrt(1 / 2 + 1)
 # the pair: two W 40 L 2 devices a side
 SIGMA_PAIR = AVT_NFET_LVT / math.sqrt(40 * 2 * 2) * math.sqrt(2)
 # A res_high_po unit of W 2 L 27: a body of 325 Ohm/sq over 27.247 / 1.999 squares with 2.06 % / sqrt(W L), and a
-# head of 345.8 Ohm/sq over 1 / 2.155 with 6.3 % / sqrt(W)
+# head of 345.8 Ohm/sq over 1 / 2.155 with 6.3 % / sqrt(W). R1 is 4 units and R2 39.
 R_BODY = 325.0 * 27.247 / 1.999
 R_HEAD = 345.83 / 2.155
 SIGMA_UNIT = math.hypot(R_BODY * 0.0206 / math.sqrt(2 * 27), R_HEAD * 0.063 / math.sqrt(2)) / (R_BODY + R_HEAD)
-# R1 is 4 units in series, R2 43 in series and a parallel pair (43.5 units)
-R1_UNITS = 4
-R2_UNITS = 43.5
-R2_VARIANCE = 43 + 2 * (1 / 4) ** 2
-SIGMA_RATIO = SIGMA_UNIT * math.sqrt(1 / R1_UNITS + R2_VARIANCE / R2_UNITS ** 2)
-# pnp units on e1, e2 and e3; a group's 1-sigma shift gives each of its units 1/sqrt(units) of a draw
-Q1_UNITS = 8
-Q2_UNITS = 64
-Q3_UNITS = 8
+SIGMA_RATIO = SIGMA_UNIT * math.sqrt(1 / 4 + 1 / 39)
 
 
 # netlist edits
@@ -168,19 +160,19 @@ def terms():
         ("p3", "mirror", shift_gate("bg_mirror", r"XP3\[\d\]", 4, SIGMA_MIRROR), ()),
         ("psense", "mirror", shift_gate("bg_mirror", r"XPsense", 1, SIGMA_PSENSE), ()),
         ("r1", "resistors", scale_r1(SIGMA_RATIO), ()),
-        ("q1_is", "pnp", shift_pnp("e1", Q1_UNITS, draw_is=1 / math.sqrt(Q1_UNITS)), ()),
-        ("q1_bf", "pnp", shift_pnp("e1", Q1_UNITS, draw_bf=1 / math.sqrt(Q1_UNITS)), ()),
-        ("q2_is", "pnp", shift_pnp("e2", Q2_UNITS, draw_is=1 / math.sqrt(Q2_UNITS)), ()),
-        ("q2_bf", "pnp", shift_pnp("e2", Q2_UNITS, draw_bf=1 / math.sqrt(Q2_UNITS)), ()),
-        ("q3_is", "pnp", shift_pnp("e3", Q3_UNITS, draw_is=1 / math.sqrt(Q3_UNITS)), ()),
-        ("q3_bf", "pnp", shift_pnp("e3", Q3_UNITS, draw_bf=1 / math.sqrt(Q3_UNITS)), ()),
+        ("q1_is", "pnp", shift_pnp("e1", 1, draw_is=1), ()),
+        ("q1_bf", "pnp", shift_pnp("e1", 1, draw_bf=1), ()),
+        ("q2_is", "pnp", shift_pnp("e2", 8, draw_is=1 / math.sqrt(8)), ()),
+        ("q2_bf", "pnp", shift_pnp("e2", 8, draw_bf=1 / math.sqrt(8)), ()),
+        ("q3_is", "pnp", shift_pnp("e3", 1, draw_is=1), ()),
+        ("q3_bf", "pnp", shift_pnp("e3", 1, draw_bf=1), ()),
         ("pair", "pair", None, (("vos_lsb", SIGMA_PAIR / LSB),)),
         ("load", "load", shift_gate("amp_stage", r"XML1", 1, SIGMA_LOAD), ()),
         ("tail", "tail", shift_gate("amp_stage", r"XMT\[\d\]", 2, SIGMA_TAIL), ()),
     ]
     checks = [
         ("p2_neg", "reversed", shift_gate("bg_mirror", r"XP2\[\d\]", 4, -SIGMA_MIRROR), ()),
-        ("q1_is_neg", "reversed", shift_pnp("e1", Q1_UNITS, draw_is=-1 / math.sqrt(Q1_UNITS)), ()),
+        ("q1_is_neg", "reversed", shift_pnp("e1", 1, draw_is=-1), ()),
     ]
     return ([(name, group, edit, params, None, "shift") for name, group, edit, params in shifts]
             + [(f"dac_s{seed}", "dac", own_mismatch("cal_dac"), (), seed, "sample") for seed in DAC_SEEDS]

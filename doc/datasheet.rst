@@ -9,10 +9,10 @@ raises VALID 79 us after rst_n is released (on a 1 MHz clock).
 The core is the three-branch op-amp-loop bandgap. Matched PMOS sources feed Q1, Q2 (eight times Q1's area) through
 R1, and Q3 through R2, so that
 
-   VREF = VBE3 + (R2/R1) · VT · ln 8,  with R2/R1 = 43.5/4.
+   VREF = VBE3 + (R2/R1) · VT · ln 8,  with R2/R1 = 39/4.
 
-An input offset Vos of the amplifier reaches VREF multiplied by R2/R1 + 1/ln 8, about 11.4, so 1 mV of offset
-would move VREF by 11 mV. A trim step is about 0.30 mV at the input (3.4 mV at VREF), and calibration leaves at
+An input offset Vos of the amplifier reaches VREF multiplied by R2/R1 + 1/ln 8, about 10.2, so 1 mV of offset
+would move VREF by 10 mV. A trim step is about 0.29 mV at the input (3 mV at VREF), and calibration leaves at
 most half a step of a silent comparator's offset, plus what its noise adds (see the calibration records below).
 
 Pins
@@ -244,7 +244,7 @@ in a transient. An ideal part is the same model with the amplifier's own offset 
      - Result
    * - Planted offsets from -7.0 to +7.0 mV in quarter steps (1.5 times the DAC range, both signs), at 27 C
      - within 1.96 mV of the ideal part wherever the code is between 1 and 30; beyond about ±4.5 mV the code
-       stays at 0 or 31 and the error grows by 11.4 mV per mV of offset
+       stays at 0 or 31 and the error grows by 10.2 mV per mV of offset
    * - Offsets of ±3, ±6, ±12 and ±15 steps calibrated at -40, 27 and 125 C, code held, swept from -40 to 125 C
      - box TC 21.6 to 23.2 ppm/C, and VREF less the offset-free part's spreads by at most 0.37 mV over
        temperature (the trim step's own coefficient of -50 ppm/K times the correction)
@@ -264,13 +264,10 @@ zero resistor and their combinations were tried, and each one that met 55 dB cos
 step's flatness. The design notes (section "Supply rejection") give the figures of each attempt.
 
 A calibrated part's drift over temperature, its error against the mismatch-free part at -40, 27 and 125 C from
-largest to smallest, is held to 3 mV by a row of the project's own. It reads 0.15 to 2.03 mV over the 20 samples
-of the ``tccal`` bench. Most of the drift comes from the pnps' own mismatch, since the PDK draws each pnp's XTI
-with its saturation current, so Q1, Q2 and Q3 are 8, 64 and 8 units. With one unit each it read up to 4.73 mV.
-
-On a clock 10 % fast, VREF at VALID is within 1 mV of its final value at the five corners, but not at one crossing
-that the configuration does not run, fast MOS with slow resistors and capacitors at 125 C and 1.98 V: 1.418 mV
-with the largest offset planted. VREF's own node settles with about 9 us there.
+largest to smallest, is held to 3 mV by a row of the project's own. It reads 0.16 to 4.73 mV over the 20 samples
+of the ``tccal`` bench, and three samples are over. Most of it is the pnps' own mismatch, since the PDK draws each
+pnp's XTI with its saturation current. Eight times the pnp units gave 2.50 mV at most on the schematic but moved
+the line at code 31 and 125 C over its 3 mV, so it is not in this design.
 
 Every other limit of the specification is met at the five corners and at the crossings that the design notes
 list, the process skews sf and fs among them.

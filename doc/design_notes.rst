@@ -823,43 +823,38 @@ Crossings (``make crossings``, ``crossings/crossings.toml``)
    The startup, loop, line, trimstep, caloffset, rsthold and viloop benches ran at eight crossings that no locked
    corner covers: ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with typical passives at -40 C and 1.98 V, tt
    with slow passives at -40 C and 1.98 V, ss with fast passives at -40 C and at 125 C (1.62 V), and ff with slow
-   passives at 125 C and 1.98 V and at -40 C and 1.62 V. On the tree of the drift cut (attempt 4 under "Drift of
-   calibrated parts"), ``signoff sim crossings/crossings.toml`` with the seven benches at the eight crossings: VREF
-   1.2387 to 1.2457 V, line at most 0.674 mV (2.022 mV at code 31), phase margin 61.0 degrees or more, settling
-   91.0 us (98.9 us on a 1.1 us clock), residual at most 0.64 units (±0.5, ±12 and ±15.5 steps, on 1 us and 0.9 us
-   clocks), VREF at VALID within 0.868 mV of final with offsets planted on a 1 us clock and within 0.153 mV without
-   offsets, VREF at most 1.2682 V through the held reset, and 73.6 degrees or more on the V-to-I loop. One row
-   missed: VREF at VALID on a 0.9 us clock read 1.418 mV at ff with slow passives, 125 C, +15.5 units (section
-   "Drift of calibrated parts"; listed in ``signoff/pending``). The supply current row, which applies at typical
-   only, read 17.2 to 33.9 uA. That run's trimstep ran before the closed-loop include got its longer transient and
-   its smaller junction shunt, and read a span of -41.6 mV at ss, -40 C, 1.98 V and a flatness of 5.59 % at tt
-   with slow passives, -40 C, from points that were no solution (five of its eight runs went through ngspice's 10 us
-   transient). Run again with both changes (``signoff sim crossings/crossings.toml trimstep``, stopped before its
-   end to leave the machine to CI), it read a span of 4.40 mV and flatness 1.04 % at ff, 125 C, 1.62 V and 4.57 mV
-   and 0.80 % at ss, -40 C, 1.98 V, but still -31.9 mV at ff with typical passives, -40 C, 1.98 V, where three
-   points went through the 500 us transient. The longer transient and the smaller shunt are therefore not enough
-   for every temperature sweep of this loop; the other five crossings did not finish.
+   passives at 125 C and 1.98 V and at -40 C and 1.62 V. The 80-cycle sequence changed only the benches with the
+   SAR acting, so startup, caloffset and rsthold were run on it (``signoff sim crossings/crossings.toml startup
+   caloffset rsthold`` at the eight crossings) and loop, line, trimstep and viloop come from ``make crossings`` on
+   the 78-cycle sequence, with the same circuit. Every row was met: VREF 1.2325 to 1.2386 V, line at most 0.64 mV
+   (1.58 mV at code 31), phase margin 61.4 degrees or more, settling 91.0 us (98.9 us on a 1.1 us clock),
+   residual at most 0.68 units (±0.5, ±12 and ±15.5 steps, on 1 us and on 0.9 us clocks), VREF at VALID within
+   0.48 mV of final with offsets planted on a 1 us clock, 0.82 mV on a 0.9 us clock (ff with slow passives, 125
+   C, +15.5 units) and within 0.08 mV without offsets, VREF at most 1.2613 V through the held reset, trim step flat
+   within 1.83 % with a span of 4.26 mV or more, and 73.6 degrees or more on the V-to-I loop. The supply current
+   row, which applies at typical only, read 34.0 uA at ss with fast passives at 125 C (17.2 to 34.0 uA over the
+   crossings). On the 78-cycle sequence (a run of 38) VREF at VALID read 1.034 mV there on a 0.9 us clock, which
+   is why the run is 40 cycles (section "A shorter sequence for a clock 10 % off").
 
 Process skews (``make crossings``, the same benches)
    sf and fs at -40 C and 1.62 V, at 125 C and 1.62 V and at 125 C and 1.98 V, each with slow and with fast
-   passives. On the tree of the drift cut the run was stopped before its end to leave the machine to CI, so it
-   printed no rows; the figures below are read from the logs of the runs that had finished (startup, loop, line
-   and rsthold at all twelve skews, caloffset 120 of its 168 runs, trimstep 6 of 12, viloop none; the later ones
-   with the junction shunt of 1e-14 S, the earlier ones without it). VREF 1.2362 to
-   1.2448 V, line at most 1.666 mV (code 31), phase margin 60.4 degrees or more, settling 91.0 us (98.9 us on a
-   1.1 us clock), residual at most 0.81 units, VREF at VALID within 0.81 mV of final on a 1 us clock, VREF at most
-   1.270 V through the held reset, trim step flat within 1.63 % with a span of 4.40 mV or more, and 17.1 to 34.2
-   uA of supply current. VREF at VALID on a 0.9 us clock read 1.151 to 1.327 mV at sf and fs with slow passives at
-   125 C, over the row's 1 mV (listed in ``signoff/pending``). On the 80-cycle tree before the drift cut every row
-   was met at the skews, with 0.79 mV at most on the 0.9 us clock.
+   passives, on the 80-cycle sequence (``signoff sim crossings/crossings.toml startup line trimstep caloffset
+   rsthold viloop`` at the twelve skews; loop from ``make crossings`` on the 78-cycle sequence, the same circuit).
+   Every row was met: VREF 1.2306 to 1.2378 V, line at most 0.57 mV (1.51 mV at code 31), 0.06 mV at fs with slow
+   passives, 125 C, 1.62 V, phase margin 60.6 degrees or more, settling 91.0 us (98.9 us on a 1.1 us clock),
+   residual at most 0.69 units on 1 us and 0.9 us clocks, VREF at VALID within 0.47 mV of final on a 1 us clock and
+   0.79 mV on a 0.9 us clock, VREF at most 1.2625 V through the held reset, trim step flat within 1.95 % with a span
+   of 4.31 mV or more, and 75.9 degrees or more on the V-to-I loop. The V-to-I loop's DC gain falls to 35.5 dB at
+   fs, 125 C (62.5 dB at tt), because its OTA's mirror load is squeezed by a forcing gate near VDD; x then sits
+   2.3 mV above vflat, 0.2 % of the unit current. The supply current read up to 34.3 uA at fs with fast passives,
+   125 C, 1.98 V (17.1 to 34.3 uA over the skews).
 
 Supply ramps (``make crossings``, ramp bench)
    Ramps of 1 us and 1 ms, with rst_n released 2 us after the ramp, at the five corners, on the 80-cycle sequence
-   before the drift cut (``signoff sim crossings/crossings.toml ramp --at ramp=1u,1m``): VALID 81 us after the
-   ramp's end, VREF 1.2328 to 1.2406 V, residuals of at most 0.47 units, and VREF at most 1.2573 V after the ramp.
-   They were not run again on the tree of the drift cut. An earlier 1 ms run at ff_hot reported VALID during the
-   ramp: its ratio measure (VALID over VDD) tripped while VDD was a few millivolts and leakage held VALID at a share
-   of it. The bench now measures VALID against half the final supply.
+   (``signoff sim crossings/crossings.toml ramp --at ramp=1u,1m``): VALID 81 us after the ramp's end, VREF 1.2328
+   to 1.2406 V, residuals of at most 0.47 units, and VREF at most 1.2573 V after the ramp. An earlier 1 ms run at ff_hot reported VALID during the ramp: its ratio
+   measure (VALID over VDD) tripped while VDD was a few millivolts and leakage held VALID at a share of it. The
+   bench now measures VALID against half the final supply.
 
 Mismatch on other seeds (``make mc100``)
    100 samples at tt (seed 1001): after calibration 0.01 to 6.41 mV from the mismatch-free part (2.47 mV rms),
@@ -867,12 +862,10 @@ Mismatch on other seeds (``make mc100``)
    ff_cold (seed 3001): 0.35 to 6.26 mV (2.70 mV rms). The row of 12 mV applies at 27 C; before the bit timing was
    lengthened the ss_cold set had one sample at 12.25 mV (see below). These figures are from before the shorter
    sequence. With trials of 6 cycles the ss_cold set gave 0.08 to 5.69 mV (section "A shorter sequence for a clock
-   10 % off"), and the tt and ff_cold sets were not run again. None of these sets was run on the tree of the drift
-   cut.
+   10 % off"), and the tt and ff_cold sets were not run again.
 
 Calibration records on the model (``make model-records``)
-   The SAR's RTL around the model with the tt parameters of the 80-cycle tree before the drift cut (not run again
-   on the drift cut, whose model defaults changed) and 32 uV of decision noise: planted
+   The SAR's RTL around the model with the tt parameters of this tree and 32 uV of decision noise: planted
    offsets over 1.5 times the DAC range end within 1.96 mV of the ideal part wherever the code is 1 to 30, offsets
    of up to 15 steps calibrated at -40, 27 or 125 C drift by at most 0.37 mV against the offset-free part over
    temperature, and 500 Gaussian offsets (sigma 1.15 mV) give an error sigma of 0.94 mV, worst 2.41 mV. The drift
@@ -1184,7 +1177,7 @@ The pnps at 8, 64 and 8 units
    1.2464 V. The figures of this entry and the next two are on the schematic (``signoff sim
    signoff/bandgap.toml BENCH --schematic``), since the layouts of the old arrays did not match the new
    schematics. The schematics, the layout and the bench changes were committed and then taken out again,
-   because line_codes failed. Attempt 4 below brought them back.
+   because line_codes failed.
 
 Attempt 1, the pnps alone (R1 of 4 units, load W 4 L 10)
    ``tccal`` at tt on the configuration's own seed, 20 samples: the drift (largest less smallest error against the
@@ -1242,78 +1235,3 @@ The drawn plan
    lost moves qarray_dvbe by only 0.8 % at 64 units, inside the kit pnp's own 1.3 % of ideality, so the planted
    fault got a row of its own. The same bench biased Q2 at eight times Q1's current, where every unit runs at one
    density and VBE2 equals VBE1 whatever the ideality. That row read below 1e-7 % and caught the fault.
-
-   For attempt 4 the schematic of ``bg_rarray`` puts the pair between R2_21 and R2_22, where the layout has it,
-   and LVS passes: ``signoff run signoff/core_layout.toml`` ends in SIGNOFF PASS with DRC, LVS, the block rows and
-   the planted Q2 fault, caught by qarray_density.
-
-Attempt 4, the drain resistors scaled with R2
-   Attempt 1 came back (Q1, Q2 and Q3 at 8, 64 and 8 units, R2 at 43.5 units, the arrays drawn) with RDa and RDb
-   at W 1 L 613, 550 x 43.5 / 39, so that P1 and P2 see P3's VDS again. Figures from ``signoff sim
-   signoff/bandgap.toml BENCH --corner C`` on this tree, with the two arrays extracted:
-
-   - line_codes (code 0 and 31, -40 and 125 C): at most 1.513 mV at tt, 1.569 at ss_cold and ss_hot, 2.022 at
-     ff_hot and 1.428 at ff_cold, against 3 mV; line 0.348 to 0.532 mV at the five corners.
-   - tccal at tt on the configuration's own seed, 20 samples: drift 0.15 to 2.03 mV (sigma 0.58 mV), box TC of the
-     calibrated samples 20.6 to 28.1 ppm/C, error at 27 C -5.52 to +5.93 mV. One sample first read 492.5 mV, a
-     point that was no solution (next entry); the figures are from the run again with the longer transient.
-   - tccal at tt on seed 5001, which the configuration does not use, 20 samples: drift 0.19 to 1.87 mV (sigma
-     0.56 mV), box TC 21.4 to 27.3 ppm/C, error at 27 C -8.20 to +4.64 mV.
-   - startup at tt: VREF 1.2474 V, settled in 91.0 us (98.9 us on a 1.1 us clock), 23.85 uA, code 16. loop at tt:
-     73.9 degrees. tc at tt: 23.1 ppm/C. trimstep at tt: a step of 298.2 uV flat within
-     0.81 %, span 4.48 mV.
-
-   The sign-off run and the crossings of this tree are in the README and under Runs outside CI.
-
-VREF at VALID on a fast clock, at ff with slow passives and hot
-   The crossings of attempt 4 (``make crossings``) missed one row: cal_clock_fast_valid read 1.418 mV at
-   ff_highrc_hot on the 0.9 us clock with +15.5 steps planted, against 1 mV, and 1.151 to 1.327 mV at the four
-   process skews with slow passives at 125 C. The same case read 0.819 mV at ff_highrc_hot before R2 grew from
-   39 to 43.5 units, and reads 0.09 mV at ff_hot. In that run VREF was 1.243405 V at VALID (83.8 us),
-   1.244697 V from 100 to 110 us and 1.244823 V from 170 to 180 us, which one time constant of about 9 us fits:
-   that of VREF's own node (R2 and Q3 against P3's output resistance, on the 30 pF filter), which R2 at 43.5
-   units makes about 11.5 % slower. The run of 40 cycles from the close to VALID is four of those there.
-
-   Neither lever is free. A filter of W 114 L 114 (27 pF, 10 % less) gave noise_wideband 200.1 uV at ff_hot
-   against its 200 uV (``signoff sim signoff/bandgap.toml noise --corner ff_hot`` on a scratch copy; 191.7 uV
-   with 30 pF), since the noise bandwidth and the settling are the same pole. A longer run moves VALID on a 1.1
-   us clock past the 100 us of settle_clock_slow, which reads 98.9 us. The miss is listed in
-   ``signoff/pending``; it was not tried further here. Options are a VREF node with less resistance at the
-   same ratio (R1 and R2 of shorter units, at more current) or trials of five cycles with a run of 45.
-
-Operating points that ngspice keeps wrongly
-   The first line run of attempt 4 read 437.8 mV at code 0 and 125 C, and the first tccal run 492.5 mV of drift
-   for one sample (sample 18), both from one point at VREF 0.75 V while P3 still drove its full current into R2's
-   string, which carried less than half of it. Neither is a solution of the circuit. Scratch copies of the decks
-   showed why:
-
-   - In the HSPICE mode that signoff's ngspice start-up file sets, every point of a DC sweep needed gmin stepping
-     at least (the log shows it at each point), even at steps of 0.5 mV. The same sweep without that mode
-     converged by Newton from point to point. A copy of the loop with ideal diodes in place of the kit's pnps
-     converged in that mode too, and any pnp model, even one with only IS and BF, did not.
-   - Where gmin stepping and source stepping also failed, ngspice's last resort is an operating point found by a
-     transient, by default 10 us long with the supplies on. This loop and its 30 pF filter have not settled in 10
-     us, and ngspice kept the state it reached. The tccal sample's log shows exactly that sequence at 125 C.
-
-   Three changes in the benches follow, and no circuit changed for them:
-
-   - The closed-loop include sets the junctions' shunt conductance to 1e-14 S in place of ngspice's 1e-12 S. The
-     model bench's transistor sweep at code 4 had fallen through to the transient at 95 C and kept a point 38 mV
-     off, and the points after it followed (model_agreement 38.3 mV at tt). At 1e-14 S the sweep from 80 to 125 C
-     needed no transient and agreed within 2 uV with the same points reached from 125 C down, and the model bench
-     read 0.70 mV with no transient in any of its three sweeps. 1e-14 S across a junction at 0.7 V is 7 fA.
-   - The closed-loop include sets that transient to 500 us (``optran 1 1 1 100n 500u 0``). The tccal sample's
-     sweep then reads 1.2432973 V at 125 C after 200 us and 1.2432968 V after 1 ms, against 1.2433129 V when
-     the same point is reached by a sweep from 110 C alone: the 16 uV between them is inside ngspice's tolerance.
-   - The line bench steps the supply in a transient (ten levels of 40 mV, each held 60 us, after 60 us at the
-     corner's supply where the amplifier's offset is read) in place of a DC sweep. VREF still moves by up to 80 uV
-     between 20 and 60 us after a step; at 60 us the levels agree with the converged points of the DC sweep
-     within 10 uV at code 0 and 125 C.
-
-   A temperature cannot be stepped inside a transient, so tc, trimstep and the calibration sweeps stay DC sweeps,
-   and at one crossing trimstep still kept wrong points with both changes in (section "Runs outside CI").
-   A point kept wrongly is not always a jump of hundreds of mV. The first trimstep run at tt, before the longer
-   transient, passed its span row at 3.935 mV: one point of the sweeps at code 0 or 16 had gone through the 10 us
-   transient and was 0.8 mV off. With 500 us the same run reads 4.745 mV on that side and 4.481 mV on the other, and the
-   step and its flatness did not move. Each of the two runs had exactly one such point in its log.
-

@@ -55,28 +55,20 @@ proc finish {cell} {
 
 # bg_qarray
 #
-# Ten columns by twelve rows of the kit's pnp at its own array step, with a ring of dummies. Q1's
-# eight and Q3's eight share the two centre rows in alternate columns (Q1 in columns 1, 3, 6, 8),
-# and Q2's 64 fill the four rows above and the four below, so Q1, Q3 and Q2 share one centroid. The
-# offsets in the loop are the kit cell's own: collector ring 0.13 to 0.625, base ring 0.945 to
-# 1.305, emitter from 1.615 (local interconnect), so the script must be checked again if the kit
-# redraws the cell.
+# Six columns by five rows of the kit's pnp at its own array step, with a ring of dummies. Inside
+# it, Q2's eight units take the rows above and below Q1 and Q3, which sit side by side at the
+# centre, so Q1, Q3 and Q2 share one centroid. The offsets in the loop are the kit cell's own:
+# collector ring 0.13 to 0.625, base ring 0.945 to 1.305, emitter from 1.615 (local
+# interconnect), so the script must be checked again if the kit redraws the cell.
 
 set pnp sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 set step 6.44
 set plan {
-    {D D  D  D  D  D  D  D  D  D}
-    {D Q2 Q2 Q2 Q2 Q2 Q2 Q2 Q2 D}
-    {D Q2 Q2 Q2 Q2 Q2 Q2 Q2 Q2 D}
-    {D Q2 Q2 Q2 Q2 Q2 Q2 Q2 Q2 D}
-    {D Q2 Q2 Q2 Q2 Q2 Q2 Q2 Q2 D}
-    {D Q1 Q3 Q1 Q3 Q3 Q1 Q3 Q1 D}
-    {D Q1 Q3 Q1 Q3 Q3 Q1 Q3 Q1 D}
-    {D Q2 Q2 Q2 Q2 Q2 Q2 Q2 Q2 D}
-    {D Q2 Q2 Q2 Q2 Q2 Q2 Q2 Q2 D}
-    {D Q2 Q2 Q2 Q2 Q2 Q2 Q2 Q2 D}
-    {D Q2 Q2 Q2 Q2 Q2 Q2 Q2 Q2 D}
-    {D D  D  D  D  D  D  D  D  D}
+    {D D  D  D  D  D}
+    {D Q2 Q2 Q2 Q2 D}
+    {D D  Q1 Q3 D  D}
+    {D Q2 Q2 Q2 Q2 D}
+    {D D  D  D  D  D}
 }
 
 cellname create bg_qarray
@@ -139,9 +131,7 @@ rect metal2 $left $bottom [expr {$left + 1}] $top
 rect metal2 [expr {$right - 1}] $bottom $right $top
 pin e2 metal2 $left $bottom [expr {$left + 1}] $top
 
-# e1 leaves downwards and e3 upwards on metal3, one line a column, joined by a bar outside the array
-set e1x {}
-set e3x {}
+# e1 leaves downwards and e3 upwards on metal3
 foreach key [array names kind] {
     if {$kind($key) ni {Q1 Q3}} continue
     lassign $centre($key) xc yc
@@ -149,59 +139,40 @@ foreach key [array names kind] {
     via via2 [expr {$xc - 0.5}] [expr {$yc - 0.5}] [expr {$xc + 0.5}] [expr {$yc + 0.5}]
     if {$kind($key) eq "Q1"} {
         rect metal3 [expr {$xc - 0.6}] -2.5 [expr {$xc + 0.6}] $yc
-        lappend e1x $xc
+        pin e1 metal3 [expr {$xc - 0.6}] -2.5 [expr {$xc + 0.6}] -1.5
     } else {
         rect metal3 [expr {$xc - 0.6}] $yc [expr {$xc + 0.6}] [expr {$height + 2.5}]
-        lappend e3x $xc
+        pin e3 metal3 [expr {$xc - 0.6}] [expr {$height + 1.5}] [expr {$xc + 0.6}] [expr {$height + 2.5}]
     }
 }
-set e1x [lsort -real $e1x]
-set e3x [lsort -real $e3x]
-rect metal3 [expr {[lindex $e1x 0] - 0.6}] -2.5 [expr {[lindex $e1x end] + 0.6}] -1.5
-pin e1 metal3 [expr {[lindex $e1x 0] - 0.6}] -2.5 [expr {[lindex $e1x 0] + 0.6}] -1.5
-rect metal3 [expr {[lindex $e3x 0] - 0.6}] [expr {$height + 1.5}] [expr {[lindex $e3x end] + 0.6}] [expr {$height + 2.5}]
-pin e3 metal3 [expr {[lindex $e3x 0] - 0.6}] [expr {$height + 1.5}] [expr {[lindex $e3x 0] + 0.6}] [expr {$height + 2.5}]
 
 finish bg_qarray
 
 # bg_rarray
 #
-# One row of 53 equal res_high_po units in the kit's guard ring: two dummies at each end, and R1's
-# four units spread through R2's 45 so that both strings share one centroid. R2 runs as a snake
-# on metal1, stepping over an R1 unit on a metal1 bridge just outside the pads. Its units 25 and
-# 26 at the centre are joined at both ends to make the half unit, which keeps R2's centroid within
-# two hundredths of a pitch of R1's. R1 is joined on metal2 tracks outside the ring.
+# One row of 47 equal res_high_po units in the kit's guard ring: two dummies at each end, and R1's
+# four units spread through R2's 39 so that both strings share one centroid. R2 runs as a snake
+# on metal1, stepping over an R1 unit on a metal1 bridge just outside the pads. R1 is joined on
+# metal2 tracks outside the ring.
 #
 # The 2p85 generator is called straight, because its parameter check refuses w 2. It centres the
-# row on the origin at a 2.48 pitch, with end pads from 13.445 to 15.55 and the ring 1.65 outside
-# the outer units' centres.
+# row on the origin at a 2.48 pitch, with end pads from 13.445 to 15.55 and the ring at 58.69.
 
-set units 53
+set units 47
 device res_units sky130_fd_pr__res_high_po_2p85 [list w 2 l 27 nx $units guard 1]
 
 cellname create bg_rarray
 load bg_rarray
 place res_units R 0 0
 
-proc unit_x {i} {
-    global units
-    expr {2.48 * ($i - ($units - 1) / 2.0)}
-}
-set ring_x [expr {[unit_x [expr {$units - 1}]] + 1.65}]
+proc unit_x {i} { expr {-57.04 + 2.48 * $i} }
+set ring_x 58.69
 
-set r1 {9 20 32 43}
-set dummies {0 1 51 52}
-set pair {25 26}
-
-# R2's stages in snake order, the pair as one stage
-set stages {}
+set r1 {7 18 28 39}
+set dummies {0 1 45 46}
+set r2 {}
 for {set i 0} {$i < $units} {incr i} {
-    if {$i in $r1 || $i in $dummies || $i == [lindex $pair 1]} continue
-    if {$i == [lindex $pair 0]} {
-        lappend stages $pair
-    } else {
-        lappend stages [list $i]
-    }
+    if {$i ni $r1 && $i ni $dummies} { lappend r2 $i }
 }
 
 # pad to pad at one end: side 1 is the top, -1 the bottom
@@ -229,10 +200,10 @@ proc stub {i side y} {
     rect metal2 [expr {$x - 0.5}] [expr {min($yp, $y)}] [expr {$x + 0.5}] [expr {max($yp, $y)}]
 }
 
-# R2 snake, from the bottom of its first unit; the pair's units are joined at both ends
-for {set k 0} {$k < [llength $stages] - 1} {incr k} {
-    set a [lindex $stages $k end]
-    set b [lindex $stages [expr {$k + 1}] 0]
+# R2 snake, from the bottom of its first unit
+for {set k 0} {$k < [llength $r2] - 1} {incr k} {
+    set a [lindex $r2 $k]
+    set b [lindex $r2 [expr {$k + 1}]]
     set side [expr {$k % 2 == 0 ? 1 : -1}]
     if {$b == $a + 1} {
         bridge $a $b $side
@@ -240,17 +211,12 @@ for {set k 0} {$k < [llength $stages] - 1} {incr k} {
         hop $a $b $side
     }
 }
-foreach side {-1 1} {
-    bridge {*}$pair $side
-}
-set first [lindex $stages 0 0]
-set last [lindex $stages end 0]
-set last_side [expr {[llength $stages] % 2 == 0 ? -1 : 1}]
+set first [lindex $r2 0]
+set last [lindex $r2 end]
 stub $first -1 -20.5
 pin r2a metal2 [expr {[unit_x $first] - 0.5}] -20.5 [expr {[unit_x $first] + 0.5}] -19.5
-stub $last $last_side [expr {$last_side * 20.5}]
-pin r2b metal2 [expr {[unit_x $last] - 0.5}] [expr {$last_side * 20.5 - 0.5}] [expr {[unit_x $last] + 0.5}] \
-    [expr {$last_side * 20.5 + 0.5}]
+stub $last 1 20.5
+pin r2b metal2 [expr {[unit_x $last] - 0.5}] 19.5 [expr {[unit_x $last] + 0.5}] 20.5
 
 # R1 from the top of its first unit, alternating ends on the tracks at 18 um
 lassign $r1 u1 u2 u3 u4
@@ -274,8 +240,8 @@ foreach sign {-1 1} {
 foreach side {-1 1} {
     set y1 [expr {$side * 14.0}]
     set y2 [expr {$side * 15.0}]
-    rect metal1 [expr {-$ring_x}] [expr {min($y1, $y2)}] [expr {[unit_x [lindex $dummies 1]] + 0.5}] [expr {max($y1, $y2)}]
-    rect metal1 [expr {[unit_x [lindex $dummies 2]] - 0.5}] [expr {min($y1, $y2)}] $ring_x [expr {max($y1, $y2)}]
+    rect metal1 [expr {-$ring_x}] [expr {min($y1, $y2)}] [expr {[unit_x 1] + 0.5}] [expr {max($y1, $y2)}]
+    rect metal1 [expr {[unit_x 45] - 0.5}] [expr {min($y1, $y2)}] $ring_x [expr {max($y1, $y2)}]
 }
 pin b metal1 [expr {-$ring_x - 0.06}] -16.0 [expr {-$ring_x + 0.23}] 16.0
 

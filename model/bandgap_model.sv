@@ -9,23 +9,23 @@
 module bandgap_model #(
     // Q3's VBE at VT ln 8 / R1(T0), fitted over -40 to 125 C (pnp array run):
     // VBE = VG0 - (VG0 - VBE0) T / T0 - (ETA - 1) VT ln(T / T0)
-    parameter real VG0         = 1.1095,
-    parameter real VBE0        = 0.6533,
-    parameter real ETA         = 5.63,
+    parameter real VG0         = 1.111,
+    parameter real VBE0        = 0.7078,
+    parameter real ETA         = 5.56,
     parameter real T0          = 300.15,
 
     // dVBE / (VT d ln I) of Q3 (pnp array run at 1.1 times the current)
-    parameter real NF          = 1.012,
+    parameter real NF          = 1.019,
 
     // R2 / R1, and R1 relative to T0: 1 + R1_TC1 dT + R1_TC2 dT^2 (resistor array run)
-    parameter real R21         = 10.875,
+    parameter real R21         = 9.75,
     parameter real R1_TC1      = 0.49e-3,
     parameter real R1_TC2      = 1.18e-6,
 
-    // ln N = (VBE1 - VBE2) / VT of Q1's eight units against Q2's 64 at the core current,
+    // ln N = (VBE1 - VBE2) / VT of Q1 against Q2's eight units at the core current,
     // LN_N (1 + LN_N_TC1 dT + LN_N_TC2 dT^2) (pnp array run)
-    parameter real LN_N        = 2.106,
-    parameter real LN_N_TC1    = -4.5e-6,
+    parameter real LN_N        = 2.107,
+    parameter real LN_N_TC1    = 27.0e-6,
     parameter real LN_N_TC2    = 0.0,
 
     // I3 / I2, P3 against P2 with the drains at the core's voltages, MIRROR (1 + MIRROR_TC dT) (mirror run)

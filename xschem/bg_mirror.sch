@@ -7,7 +7,7 @@ E {}
 T {Core current mirror with the start-up sense copy} 40 -400 0 0 0.3 0.3 {}
 T {P1, P2, P3: four units of W 7.5 L 18.5 a branch, 555 um2 and gm/ID about 8,} 40 -320 0 0 0.2 0.2 {}
 T {for 0.2 % current matching. P3 keeps 0.35 to 0.39 V of VDS at 1.62 V.} 40 -295 0 0 0.2 0.2 {}
-T {RDa, RDb: W 1 L 613, about one R2 (550 x 43.5 / 39).} 500 110 0 0 0.2 0.2 {}
+T {RDa, RDb: W 1 L 550, about one R2.} 500 110 0 0 0.2 0.2 {}
 T {P1 and P2 then see the VDS of P3,} 500 135 0 0 0.2 0.2 {}
 T {so channel-length modulation drops} 500 160 0 0 0.2 0.2 {}
 T {out of the line regulation.} 500 185 0 0 0.2 0.2 {}
@@ -71,8 +71,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 920 0 0 0 {name=Psense W=3.75 L=18.5 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po.sym} 200 160 0 0 {name=RDa W=1 L=613 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=RDb W=1 L=613 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 160 0 0 {name=RDa W=1 L=550 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=RDb W=1 L=550 model=res_high_po spiceprefix=X mult=1}
 C {capa.sym} 100 620 0 0 {name=C1 m=1 value=20f}
 C {capa.sym} 260 620 0 0 {name=C2 m=1 value=10f}
 C {capa.sym} 420 620 0 0 {name=C3 m=1 value=10f}

@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -100 -100 0 1 {name=p1 lab=r1a}
 C {iopin.sym} -100 340 0 1 {name=p2 lab=r1b}
 C {iopin.sym} -100 -160 0 1 {name=p3 lab=r2a}
-C {iopin.sym} 1080 690 0 0 {name=p4 lab=r2b}
+C {iopin.sym} 780 1060 0 0 {name=p4 lab=r2b}
 C {iopin.sym} -420 1120 0 1 {name=p5 lab=b}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 1 {name=R1_1 W=2 L=27 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 0 80 0 1 {name=R1_2 W=2 L=27 model=res_high_po spiceprefix=X mult=1}
@@ -82,8 +82,7 @@ N 500 190 500 210 {}
 N 480 160 480 240 {lab=b}
 N 500 270 500 290 {}
 N 480 240 480 320 {lab=b}
-C {lab_pin.sym} 500 370 0 0 {name=l20 sig_type=std_logic lab=r2m1}
-C {lab_pin.sym} 500 350 0 0 {name=l21 sig_type=std_logic lab=r2m2}
+N 500 350 500 370 {}
 N 480 320 480 400 {lab=b}
 N 500 430 500 450 {}
 N 480 400 480 480 {lab=b}
@@ -144,36 +143,8 @@ N 500 1040 500 990 {}
 N 500 -30 500 -80 {}
 N 500 -80 700 -80 {}
 N 700 -80 700 -30 {}
-C {sky130_fd_pr/res_high_po.sym} 900 960 0 0 {name=R2_40 W=2 L=27 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 900 880 0 0 {name=R2_41 W=2 L=27 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=R2_42 W=2 L=27 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 900 720 0 0 {name=R2_43 W=2 L=27 model=res_high_po spiceprefix=X mult=1}
-N 700 990 700 1040 {}
-N 700 1040 900 1040 {}
-N 900 1040 900 990 {}
-N 900 910 900 930 {}
-N 900 830 900 850 {}
-N 900 750 900 770 {}
-N 880 720 880 800 {lab=b}
-N 880 800 880 880 {lab=b}
-N 880 880 880 960 {lab=b}
-N 880 960 880 1120 {lab=b}
-N 680 1120 880 1120 {lab=b}
-C {sky130_fd_pr/res_high_po.sym} 900 560 0 0 {name=R2_44 W=2 L=27 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1000 560 0 0 {name=R2_45 W=2 L=27 model=res_high_po spiceprefix=X mult=1}
-N 900 610 900 590 {}
-C {lab_pin.sym} 900 610 0 0 {name=l22 sig_type=std_logic lab=r2m1}
-N 900 690 1080 690 {lab=r2b}
-N 900 610 1000 610 {}
-N 1000 610 1000 590 {}
-N 900 530 900 500 {}
-N 1000 530 1000 500 {}
-N 900 500 1000 500 {}
-C {lab_pin.sym} 1000 500 0 1 {name=l23 sig_type=std_logic lab=r2m2}
-N 880 560 880 720 {lab=b}
-N 980 560 1040 560 {lab=b}
-N 1040 560 1040 1120 {lab=b}
-N 880 1120 1040 1120 {lab=b}
+N 700 990 700 1060 {lab=r2b}
+N 700 1060 780 1060 {lab=r2b}
 N 280 960 280 1120 {lab=b}
 N 680 960 680 1120 {lab=b}
 N 480 0 480 -120 {lab=b}
@@ -193,10 +164,8 @@ N 280 1120 680 1120 {lab=b}
 T {R1: 4 units, 216 um2 for a ratio} -160 400 0 0 0.25 0.25 {}
 T {sigma of 0.15 %, about 18 kohm} -160 430 0 0 0.25 0.25 {}
 T {for 3 uA at 27 C} -160 460 0 0 0.25 0.25 {}
-T {R2: 43 units and a parallel pair, R2/R1 = 43.5/4 = 10.875.} 1120 300 0 0 0.25 0.25 {}
-T {A / ln 8 is 10.79 at a unit's 0.375 uA, and the closed loop} 1120 330 0 0 0.25 0.25 {}
-T {centres its box TC at about 10.87, between 43 and 44 units} 1120 360 0 0 0.25 0.25 {}
+T {R2: 39 units, R2/R1 = 39/4 = 9.75} 840 400 0 0 0.25 0.25 {}
+T {against A / ln 8 = 9.77 at 3 uA} 840 430 0 0 0.25 0.25 {}
 T {RD: four dummies} -440 860 0 0 0.25 0.25 {}
 T {res_high_po units W 2 L 27, all alike. In layout they form one row with} -420 1180 0 0 0.25 0.25 {}
 T {R1's units spread through R2's and two dummies at each end.} -420 1210 0 0 0.25 0.25 {}
-T {The pair sits between R2_21 and R2_22, at the centre of the row as drawn.} -420 1240 0 0 0.25 0.25 {}

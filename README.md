@@ -36,9 +36,9 @@ nulled when hot.
 
 | block | file | contents |
 |---|---|---|
-| `bg_qarray` | `xschem/bg_qarray.sch`, `layout/core.tcl` | pnp_05v5_W3p40L3p40: Q1 and Q3 of eight units each alternating in the two centre rows, Q2's 64 units above and below them, a ring of 40 dummies (10 x 12 units); drawn |
-| `bg_rarray` | `xschem/bg_rarray.sch`, `layout/core.tcl` | res_high_po units W 2 L 27: R1 of 4 units spread through R2's 43 and a parallel pair at the centre (43.5 units), 2 dummies at each end; drawn |
-| `bg_mirror` | `xschem/bg_mirror.sch` | P1, P2, P3 of 4 x pfet W 7.5 L 18.5 each; drain resistors on P1 and P2 (W 1 L 613, about one R2); Psense, an eighth of a branch |
+| `bg_qarray` | `xschem/bg_qarray.sch`, `layout/core.tcl` | pnp_05v5_W3p40L3p40: Q1, Q3 at the centre, Q2's eight units around them, a ring of 20 dummies; drawn |
+| `bg_rarray` | `xschem/bg_rarray.sch`, `layout/core.tcl` | res_high_po units W 2 L 27: R1 of 4 units spread through R2's 39, 2 dummies at each end; drawn |
+| `bg_mirror` | `xschem/bg_mirror.sch` | P1, P2, P3 of 4 x pfet W 7.5 L 18.5 each; drain resistors on P1 and P2; Psense, an eighth of a branch |
 | `bg_filter` | `xschem/bg_filter.sch` | a 30 pF MIM capacitor on VREF |
 | `bg_startup` | `xschem/bg_startup.sch` | pulls VG down while the sensed core current is below 4 to 15 % of its running value (by corner), with hysteresis |
 | `bg_bias` | `xschem/bg_bias.sch` | cascoded delta-VGS cell (n·VT·ln 8 across Rp), the park replica `vpark` (four mirror units as diodes), the flat reference `vflat` (VBE plus the cell's PTAT current across Rfl) |
@@ -83,10 +83,8 @@ VALID rises 80 cycles after rst_n is released. With the release at 12 us on a 1 
 of the park's release and the search does not depend on VREF, which is still charging the filter capacitor then.
 Each trial needs little time, since the first stage's output d1 settles with a time constant of 0.46 to 0.68 us
 over the corners. The run is long because the close moves VREF by about ten times the correction (34 to 43 mV for
-15.5 steps at tt and ss_hot before R2 grew to 43.5 units), and VREF's node settles with a time constant of 6.4 us at
-tt (model bench) and about 9 us at ff with slow passives and 125 C, where 40 cycles of a 0.9 us clock are too few
-(design notes, sections "Settling at VALID", "A shorter sequence for a clock 10 % off" and "Drift of calibrated
-parts").
+15.5 steps at tt and ss_hot), and VREF's node settles with a time constant of 5.7 us at tt and 7.4 us at ss_hot
+(design notes, sections "Settling at VALID" and "A shorter sequence for a clock 10 % off").
 
 These rows hold the sequence to its clock:
 
@@ -98,11 +96,7 @@ These rows hold the sequence to its clock:
 
 ## Results
 
-The figures below come from `signoff run signoff/bandgap.toml`, the run that `.ci/run` makes, on the 80-cycle tree
-before the drift cut (pnps at 1, 8 and 1 units), except the rows of `tccal`, `line_codes` and `trim_span`, which are
-from the clean-clone CI of the drift cut. That CI's figures for every row, at the five corners, are in the table of
-characteristics (`doc/characteristics.rst`) once `make datasheet` has been run on its values.csv; the tables here
-were not redone from it row by row. The run was made with
+The figures below come from `signoff run signoff/bandgap.toml` on this tree, the run that `.ci/run` makes, with
 the three drawn core leaves (`bg_qarray`, `bg_rarray`, `amp_pair`) simulated from their extracted layouts (Magic,
 capacitance only) and every other block from its schematic. The nets between blocks, which no layout draws yet,
 keep their estimated wire loads in `bandgap_analog`. Signoff reports the figures as "on the schematic" because not
@@ -185,36 +179,35 @@ to 24 us, while VALID stays high. The brown-out monitor should therefore assert 
 calibration again. The overshoot comes from the amplifier winding up while the core has no headroom (design notes,
 section "Supply dip with VALID high"). VREF holds within 0.5 % of its 1.62 V value down to 1.343 to 1.368 V.
 
-Each mismatch sample that the SAR calibrates at 27 C and holds keeps a box TC of 20.6 to 28.1 ppm/C (23.0 for the
+Each mismatch sample that the SAR calibrates at 27 C and holds keeps a box TC of 20.7 to 35.2 ppm/C (22.1 for the
 mismatch-free part). Calibration nulls only the amplifier's offset, so the mirror, resistor and pnp mismatch stay:
-a calibrated part sits -5.5 to +5.9 mV from the mismatch-free part at 27 C and -5.2 to +6.2 mV at 125 C. Most of
-the drift over temperature came from the pnps, because the kit draws each pnp's XTI with its IS and R2/R1 carries
-Q1's tilt to VREF, so Q1, Q2 and Q3 are now 8, 64 and 8 units (design notes, section "Drift of calibrated
-parts"). Between -40 and 125 C a calibrated part's error against the mismatch-free part moves by 0.15 to 2.03 mV
-over the twenty samples, within the 3 mV of row `drift_calibrated` (4.73 mV at most with one unit each).
+a calibrated part sits -5.2 to +5.5 mV from the mismatch-free part at 27 C and -8.2 to +5.1 mV at 125 C. Most of
+the drift over temperature comes from the pnps, because the kit draws each pnp's XTI with its IS and R2/R1
+carries Q1's tilt to VREF (design notes, section "Drift of calibrated parts"). Between -40 and 125 C a calibrated
+part's error against the mismatch-free part moves by 0.16 to 4.73 mV, and three of the twenty samples move by more
+than the 3 mV of row `drift_calibrated`, which is therefore unmet. Eight times the pnp units brought every sample
+within 2.50 mV on the schematic, but broke the line at code 31 and 125 C, so that cut is not in the design yet.
 
 Whatever is not met or not built is listed in `signoff/pending`, which CI prints first. It holds the stretch row
 `psrr` at ss_cold and ff_cold, with its best figure and the repairs that were tried (design notes, section "Supply
-rejection"), a miss of row `cal_clock_fast_valid` at one crossing that CI does not run (ff with slow passives,
-125 C, on the 0.9 us clock: 1.418 mV against 1 mV), and the blocks of the later work that are not built yet
-(`bg_curv`, `bg_tap`, `buf_amp`). A stretch row gates nothing, and signoff prints the other keys without judging
-them, so the sign-off run of this tree ends in SIGNOFF PASS for `signoff/bandgap.toml` and for
-`signoff/core_layout.toml`.
+rejection"), the row `drift_calibrated` with its three recorded attempts, and the blocks of the later work that
+are not built yet (`bg_curv`, `bg_tap`, `buf_amp`). A stretch row gates nothing and signoff prints the unbuilt
+blocks' keys without judging them, but `drift_calibrated` is a row that fails, so the sign-off run of this tree ends
+in SIGNOFF OPEN for `signoff/bandgap.toml` (every other row met) and in SIGNOFF PASS for
+`signoff/core_layout.toml`. The design is not signed off until that row is met.
 
 ### The drawn core
 
 `layout/core.tcl` draws the three matched leaves in Magic; `make layout` writes build/layout/CELL.gds.
 `signoff run signoff/core_layout.toml` checks them alone: zero DRC errors (KLayout and Magic), an LVS match, and one
-row on each block (two on the pnp array), with a planted layout fault, one of Q2's units drawn as a dummy, that
-`qarray_density` catches.
+row on each block, with a planted layout fault that the pnp row catches.
 
 ![The drawn core: bg_rarray, bg_qarray and amp_pair](doc/core_layout.png)
 
 | row (bench) | limit | result |
 |---|---|---|
-| `qarray_dvbe` (Q2's 64 units against Q1's eight at equal PTAT currents, against VT ln 8) | ≤ 3 % | 1.26 to 1.44 % over the corners |
-| `qarray_density` (Q2 at eight times Q1's current, every unit at one density: Q2's area against eight times Q1's) | ≤ 0.5 % | below 1e-7 % |
-| `rarray_ratio` (R2/R1 against 43.5/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
+| `qarray_dvbe` (Q2's eight against Q1 at equal PTAT currents, against VT ln 8) | ≤ 3 % | 1.16 to 1.69 % over the corners |
+| `rarray_ratio` (R2/R1 against 39/4, no mismatch) | ≤ 0.05 % | below 1e-9 % |
 | `pair_offset` (20 mismatch samples at tt, the pair at L 2) | ≤ 3 mV | 0.08 to 1.38 mV |
 
 ### Physical flow
@@ -331,38 +324,30 @@ A silent comparator would leave at most half a step, 1.49 mV at VREF; the decisi
 
 `make mc100` draws mismatch on seeds that CI does not use. Before the shorter sequence, 100 samples at tt gave 0.01
 to 6.41 mV after calibration (2.47 mV rms) and -23.6 to +20.0 mV before it, 20 at ss_cold 0.06 to 5.63 mV, and 20 at
-ff_cold 0.35 to 6.26 mV. With trials of 6 cycles the ss_cold set gave 0.08 to 5.69 mV; none of these sets was run
-on the drift cut. The calibrated drift on seed 5001 (tccal, 20 samples at tt) is 0.19 to 1.87 mV, beside 0.15 to
-2.03 mV on the configuration's seed. `make crossings` runs the startup, loop, line, trimstep, caloffset, rsthold
-and viloop benches at eight crossings of process, passives, supply and temperature that no locked corner covers
-and at the twelve process skews (sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V, with slow and
-with fast passives), and power-ups from 1 us and 1 ms supply ramps at the five corners. On the drift cut one row
-misses there: on a 0.9 us clock VREF at VALID is 1.418 mV from final at ff with slow passives, 125 C, and 1.151
-to 1.327 mV at the four skews with slow passives at 125 C, against 1 mV. VREF's node settles more slowly since R2
-grew, and the fixes that were weighed cost the noise row or the settling row; the miss is in `signoff/pending`.
-Every other row read there holds: line at most 0.674 mV (2.022 mV at code 31), phase margin 60.4 degrees or more,
-residual at most 0.81 units, VREF at VALID at most 0.868 mV from final on a 1 us clock. trimstep at the crossings
-still keeps points that are no solution at ff with typical passives, -40 C (a span of -31.9 mV), which is also in
-`signoff/pending`. The skews' run was stopped
-before its end and the ramps were not run again on the drift cut; the design notes (`doc/design_notes.rst`, section
-"Runs outside CI") say which runs finished.
+ff_cold 0.35 to 6.26 mV. With trials of 6 cycles the ss_cold set gave 0.08 to 5.69 mV, and the tt and ff_cold sets
+were not run again. `make crossings` runs the startup, loop, line, trimstep, caloffset, rsthold and viloop benches
+at eight crossings of process, passives, supply and temperature that no locked corner covers and at the twelve
+process skews (sf and fs at -40 C and 1.62 V, 125 C and 1.62 V, 125 C and 1.98 V, with slow and with fast passives),
+and power-ups from 1 us and 1 ms supply ramps at the five corners. On the 80-cycle sequence every row holds there.
+At fs with slow passives, 125 C and 1.62 V, line is 0.06 mV (0.59 mV at code 0), and the worst residual over all
+twenty crossings is 0.69 units of 0.25 mV on 1 us and on 0.9 us clocks. VREF at VALID is at most 0.48 mV from final
+on a 1 us clock and 0.82 mV on a 0.9 us clock (ff with slow passives, 125 C, +15.5 units), the phase margin 60.6
+degrees or more and the trim step flat within 1.95 %. The supply current, a row at typical only, reaches 34.3 uA at
+fs with fast passives at 125 C and 1.98 V. The runs and their figures are in the design notes
+(`doc/design_notes.rst`, section "Runs outside CI").
 
 `make drift-sensitivity` moves one device group of the mismatch-free part at a time by the kit's 1-sigma
 mismatch, calibrates it at 27 C and holds the code from -40 to 125 C (the drift bench of
-`crossings/crossings.toml`, three ngspice runs at a time, 10 minutes). With one unit a pnp, at tt the drift sigma
-was 2.11 mV from the pnps, 0.51 mV from R2/R1, 0.40 mV from the amplifier's load, 0.26 mV from the DAC and at most
-0.12 mV from each other group, 2.23 mV root-sum-square against the 2.25 mV rms of twenty calibrated samples. With
-the pnps at 8, 64 and 8 units its pnp terms gave 0.82 mV; the whole bench was not run again on the drift cut. The
-budget and the cut are in the design notes, section "Drift of calibrated parts".
+`crossings/crossings.toml`, three ngspice runs at a time, 10 minutes). At tt the drift sigma is 2.11 mV from the
+pnps, 0.51 mV from R2/R1, 0.40 mV from the amplifier's load, 0.26 mV from the DAC and at most 0.12 mV from each
+other group, 2.23 mV root-sum-square against the 2.25 mV rms of twenty calibrated samples. The budget and the
+next cut are in the design notes, section "Drift of calibrated parts".
 
 ### Resistor ratio
 
-`make ratio` simulates one pnp_05v5_W3p40L3p40 from -40 to 125 C at a unit's PTAT current (an eighth of the 3 uA
-branch at 27 C, since Q1 and Q3 are eight units each) and feeds the VBE sweep to the ratio calculator
-(`src/bgratio`). It gives A = 22.45 (the VBE slope over the VT slope at 42.5 C) and R2/R1 = A / ln 8 = 10.79. R1's
-own temperature coefficient makes the branch current fall behind PTAT, and the closed loop centres its box TC at
-about 10.87, so the array is built as 43.5 units over 4, 10.875 (design notes, section "The pnps at 8, 64 and 8
-units").
+`make ratio` simulates one pnp_05v5_W3p40L3p40 from -40 to 125 C at its PTAT branch current (3 uA at 27 C) and
+feeds the VBE sweep to the ratio calculator (`src/bgratio`). It gives A = 20.32 (the VBE slope over the VT slope at
+42.5 C) and R2/R1 = A / ln 8 = 9.77. The array is built as 39 units over 4, 9.75.
 
 The calculator also works the other way round:
 
