@@ -1235,3 +1235,30 @@ The drawn plan
    lost moves qarray_dvbe by only 0.8 % at 64 units, inside the kit pnp's own 1.3 % of ideality, so the planted
    fault got a row of its own. The same bench biased Q2 at eight times Q1's current, where every unit runs at one
    density and VBE2 equals VBE1 whatever the ideality. That row read below 1e-7 % and caught the fault.
+
+Attempt 4, the drain resistors scaled with R2 (branch ``drift-cut``, not in the design)
+   Attempt 1 came back with RDa and RDb at W 1 L 613 (550 x 43.5 / 39), and the schematic of ``bg_rarray`` put
+   R2's pair between R2_21 and R2_22, where the layout has it, so LVS passed and ``signoff/core_layout.toml``
+   ended in SIGNOFF PASS with the planted Q2 fault caught by qarray_density. ``signoff sim`` on that tree gave
+   line_codes at most 2.022 mV (ff_hot) at the five corners, and tccal at tt a drift of 0.15 to 2.03 mV on the
+   configuration's seed and 0.19 to 1.87 mV on seed 5001 (box TC 20.6 to 28.1 and 21.4 to 27.3 ppm/C): the row
+   of 3 mV met on both. It was taken out again for two reasons.
+
+   - Operating points that are no solution. In the HSPICE mode that signoff's ngspice start-up file sets, every
+     point of a DC sweep of this loop needed gmin stepping at least, even at steps of 0.5 mV; without that mode
+     the same sweep converged by Newton, and a copy with ideal diodes in place of the kit's pnps converged in that
+     mode too. Where gmin and source stepping also fail, ngspice keeps the state of a 10 us transient, before this
+     loop has settled. On the larger array that gave line 437.8 mV at code 0 and 125 C, one tccal sample 492.5
+     mV, model_agreement 38.3 mV, and a trim_span of 3.935 mV that passed on a point 0.8 mV off (4.48 mV without
+     it). A 500 us transient (``optran 1 1 1 100n 500u 0``), a junction shunt of 1e-14 S and the line bench as a
+     supply staircase in a transient mended those runs, but the clean-clone CI of that tree still read trim_span
+     at -137.4 mV at ff_hot and -7.0 mV at ff_cold, each from two points that went through the transient, and
+     trimstep at the crossing ff_typrc_cold read -31.9 mV. A temperature cannot be stepped in a transient, so the
+     temperature sweeps need another way to a true point before the cut can come in.
+   - VREF at VALID on a 0.9 us clock. R2 at 43.5 units makes VREF's own node about 11.5 % slower. At ff with slow
+     passives and 125 C it settles with about 9 us, and cal_clock_fast_valid read 1.418 mV there (0.819 mV on
+     this tree) and 1.151 to 1.327 mV at the four skews with slow passives at 125 C, against 1 mV. A filter of 27
+     pF in place of 30 gave noise_wideband 200.1 uV at ff_hot against 200, and a longer run breaks
+     settle_clock_slow. R1 and R2 of shorter units at more current, or trials of five cycles with a run of 45,
+     are the options left.
+
