@@ -186,7 +186,10 @@ the drift over temperature comes from the pnps, because the kit draws each pnp's
 carries Q1's tilt to VREF (design notes, section "Drift of calibrated parts"). Between -40 and 125 C a calibrated
 part's error against the mismatch-free part moves by 0.16 to 4.73 mV, and three of the twenty samples move by more
 than the 3 mV of row `drift_calibrated`, which is therefore unmet. Eight times the pnp units brought every sample
-within 2.50 mV on the schematic, but broke the line at code 31 and 125 C, so that cut is not in the design yet.
+within 2.50 mV on the schematic, but broke the line at code 31 and 125 C, so that cut is not in the design yet. A
+fourth attempt, with the mirror's drain resistors scaled with R2 (branch `drift-cut`), met the row at 0.15 to 2.03
+mV but is not in either: its CI read trim_span from temperature points that are no solution, and VREF at VALID on
+a 0.9 us clock missed 1 mV with slow passives at 125 C (design notes, section "Drift of calibrated parts").
 
 Whatever is not met or not built is listed in `signoff/pending`, which CI prints first. It holds the stretch row
 `psrr` at ss_cold and ff_cold, with its best figure and the repairs that were tried (design notes, section "Supply
