@@ -12,8 +12,9 @@ R1, and Q3 through R2, so that
    VREF = VBE3 + (R2/R1) · VT · ln 8,  with R2/R1 = 39/4.
 
 An input offset Vos of the amplifier reaches VREF multiplied by R2/R1 + 1/ln 8, about 10.2, so 1 mV of offset
-would move VREF by 10 mV. A trim step is about 0.29 mV at the input (3 mV at VREF), and calibration leaves at
-most half a step of a silent comparator's offset, plus what its noise adds (see the calibration records below).
+would move VREF by 10 mV. A trim step is about 0.29 mV at the input (3 mV at VREF), and calibration leaves up to
+0.69 × 0.25 mV at the input (about 0.6 of a step, ``cal_offset_residual``) with a silent comparator, plus what its
+noise adds (see the calibration records below).
 
 Pins
 ----
@@ -200,7 +201,7 @@ A 30 pF MIM capacitor on VREF, inside the part, sets the noise bandwidth togethe
 to 2 pF more may be added outside; the loop's phase margin is checked with that load.
 
 The trim code is read out for test and for the monitor's own use. A code of 0 or 31 means the offset reached the
-end of the DAC range (±3.9 mV at the input), and the residual is then larger than half a step.
+end of the DAC range (±3.9 mV at the input), and the residual is then larger than that figure.
 
 Supply dips and brown-out
 -------------------------
@@ -252,7 +253,7 @@ in a transient. An ideal part is the same model with the amplifier's own offset 
      - error from the ideal part: mean -0.03 mV, sigma 0.94 mV, worst 2.41 mV; no part at code 0 or 31
 
 The decision noise widens the residual beyond the half step (1.49 mV at VREF) that a silent comparator would
-leave.
+leave in the model.
 
 Limits not met
 --------------

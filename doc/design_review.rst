@@ -5,12 +5,12 @@ The plan was reviewed before any circuit work, by reading the specification and 
 through them. A second review of the plan added cases R2-1 to R2-4. The first whole circuit was then reviewed by
 reading its netlists and running cases that the configuration did not run (RV-1 to RV-11). RV-12 came later, when
 the caloffset bench began to read VREF at VALID, RV-13 to RV-19 from a review of the signed-off design at the
-process skews and in cases that the configuration did not run, and RV-20 to RV-22 from a review of the offset work
-in such cases (a clock 10 % off, a slower host, other mismatch draws held over temperature). Each row gives the
-failing case as found, its severity, what the design does about it, and the run that covers it. Rows and benches
-named here are those of ``signoff/bandgap.toml``. A run listed as pending in ``signoff/pending`` has not met its row
-yet. Offsets and residuals written in LSB are units of 0.25 mV at the amplifier's input, not the trim step of 0.28
-to 0.30 mV.
+process skews and in cases that the configuration did not run, and RV-20 to RV-23 from a review of the offset work
+in such cases (a clock 10 % off, a slower host, other mismatch draws held over temperature, a planted offset at
+ff_hot). Each row gives the failing case as found, its severity, what the design does about it, and the run that
+covers it. Rows and benches named here are those of ``signoff/bandgap.toml``. A run listed as pending in
+``signoff/pending`` has not met its row yet. Offsets and residuals written in LSB are units of 0.25 mV at the
+amplifier's input, not the trim step of 0.28 to 0.30 mV.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +286,12 @@ to 0.30 mV.
        The mirror is large at 27 C but flat over temperature. The cut is more pnp units (design notes, section
        "Drift of calibrated parts").
      - Row ``drift_calibrated`` (20 samples at tt, at most 3 mV); ``tc_calibrated``.
+   * - RV-23
+     - The datasheet bounded the calibrated residual by half a step of a silent comparator; on transistors
+       ``cal_offset_residual`` reads up to 0.69 × 0.25 mV, about 0.6 of a step.
+     - minor
+     - The datasheet and README give that figure.
+     - Row ``cal_offset_residual``.
 
 The plan for the later work (curvature correction and the 1.0 V output) was reviewed the same way, by reading the
 specification and the plan and working cases by hand. None of these blocks is built yet, so each case is covered by

@@ -320,8 +320,8 @@ offset cancelled, trim at 16) and with an offset-free part calibrated alongside.
 | ±3, ±6, ±12 and ±15 steps calibrated at -40, 27 and 125 C, held, -40 to 125 C | box TC 21.6 to 23.2 ppm/C; VREF less the offset-free part spreads by at most 0.37 mV |
 | 500 Gaussian offsets, sigma 1.15 mV, 27 C | error from the ideal part sigma 0.94 mV, worst 2.41 mV, none at code 0 or 31 |
 
-A silent comparator would leave at most half a step, 1.49 mV at VREF; the decision noise widens that. The plot is
-`doc/model_calibration.png`.
+In the model a silent comparator would leave at most half a step, 1.49 mV at VREF; the decision noise widens that.
+The plot is `doc/model_calibration.png`.
 
 ### Runs outside CI
 
