@@ -415,3 +415,10 @@ those two runs would take about 6.6 to 6.8 minutes there, over the 6-minute aim.
 stays open. A second clean-clone CI, of the next commit (docs and the datasheet script only), took 1491 s
 (spec check 1159 s, summed run time 8787 s, longest run 118 s, trimstep at tt) with a values.csv identical to the
 first, so run times on this machine spread by about a fifth from run to run.
+
+A clean-clone CI of the commit that gives the calibrated residual on transistors in the datasheet (documents only,
+same code tree), run with the lock beside the clone as CI has it, took 3368 s: spec check 2753 s, faults 586 s,
+summed run time 21034 s over 213 runs, longest run 272 s (trimstep at tt). The lock compared equal. Its values.csv
+is identical to that of a clean clone of the same commit run earlier without the lock (3116 s). Its summed run time
+is 1.9 times that of the 1809 s run above, with no other simulation beside it, on the host of a later session; the
+cause was not looked into, and the 6-minute aim for the longest run stays open.
